@@ -1,0 +1,56 @@
+* Bench sources of the channel. Each bench adds its own stimulus sources:
+*   vcm  rail_stim rail_source   rail stimulus, in series with the rail
+*   vps  vdd_stim vdd_source     VDD stimulus
+*   vpsd vddd_stim vddd_source   VDDD stimulus
+*   iload shunt_lo 0             load current, 0 to 5 A
+*   vclk, vrst, vtm1, vtm0       logic drivers into clk_drive, rst_drive, tm1_drive, tm0_drive
+
+.param trim=16
+.param trimbit4={vddd*floor(trim/16)}
+.param trimbit3={vddd*(floor(trim/8)-2*floor(trim/16))}
+.param trimbit2={vddd*(floor(trim/4)-2*floor(trim/8))}
+.param trimbit1={vddd*(floor(trim/2)-2*floor(trim/4))}
+.param trimbit0={vddd*(trim-2*floor(trim/2))}
+
+* RAIL AND SHUNT
+vrail rail_source 0 dc {vrail}
+rrail rail_stim rail 5m
+rshunt rail shunt_lo 10m
+rkelvinp rail INP 0.5
+rkelvinn shunt_lo INN 0.5
+
+* REFERENCE AND BIAS
+vvref vref_source 0 dc 0.3
+rvref vref_source VREF 100
+ibias VDD IBIAS dc 10u
+ribias VDD IBIAS 10meg
+cibias VDD IBIAS 1p
+
+* SUPPLIES
+vsupply vdd_source 0 dc {vdd}
+rsupply vdd_stim VDD 1
+vsupplyd vddd_source 0 dc {vddd}
+rsupplyd vddd_stim VDDD 1
+
+* ADC INPUT
+cadc OUT 0 2p
+
+* LOGIC PINS
+rclk clk_drive CLK 200
+rrst rst_drive RST_N 200
+rtm1 tm1_drive TM1 200
+rtm0 tm0_drive TM0 200
+vtrim4 trim4_drive 0 dc {trimbit4}
+vtrim3 trim3_drive 0 dc {trimbit3}
+vtrim2 trim2_drive 0 dc {trimbit2}
+vtrim1 trim1_drive 0 dc {trimbit1}
+vtrim0 trim0_drive 0 dc {trimbit0}
+rtrim4 trim4_drive TRIM4 200
+rtrim3 trim3_drive TRIM3 200
+rtrim2 trim2_drive TRIM2 200
+rtrim1 trim1_drive TRIM1 200
+rtrim0 trim0_drive TRIM0 200
+
+* CHANNEL
+.include ../spice/kisrail.spice
+xdut VDD VDDD 0 INP INN VREF IBIAS OUT CLK RST_N TM1 TM0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 kisrail
