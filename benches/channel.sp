@@ -20,11 +20,12 @@ vtm0 tm0_drive 0 dc 0
 * Error is OUT against 0.3 V + 20 Vs, as a share of the 1 V full scale.
 .control
 run
+let drop = v(rail) - v(shunt_lo)
 let errors = vector(6)
 let point = 0
 foreach time 2.4u 3.9u 5.4u 6.9u 8.4u 9.9u
   meas tran out_now find v(out) at=$time
-  meas tran drop_now find v(rail, shunt_lo) at=$time
+  meas tran drop_now find drop at=$time
   let errors[point] = abs(out_now - 0.3 - 20 * drop_now) * 100
   let point = point + 1
 end

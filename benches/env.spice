@@ -4,13 +4,9 @@
 *   vpsd vddd_stim vddd_source   VDDD stimulus
 *   iload shunt_lo 0             load current, 0 to 5 A
 *   vclk, vrst, vtm1, vtm0       logic drivers into clk_drive, rst_drive, tm1_drive, tm0_drive
+* The trim code is the source vcode here, set by .param trim or by alter.
 
 .param trim=16
-.param trimbit4={vddd*floor(trim/16)}
-.param trimbit3={vddd*(floor(trim/8)-2*floor(trim/16))}
-.param trimbit2={vddd*(floor(trim/4)-2*floor(trim/8))}
-.param trimbit1={vddd*(floor(trim/2)-2*floor(trim/4))}
-.param trimbit0={vddd*(trim-2*floor(trim/2))}
 
 * RAIL AND SHUNT
 vrail rail_source 0 dc {vrail}
@@ -40,11 +36,15 @@ rclk clk_drive CLK 200
 rrst rst_drive RST_N 200
 rtm1 tm1_drive TM1 200
 rtm0 tm0_drive TM0 200
-vtrim4 trim4_drive 0 dc {trimbit4}
-vtrim3 trim3_drive 0 dc {trimbit3}
-vtrim2 trim2_drive 0 dc {trimbit2}
-vtrim1 trim1_drive 0 dc {trimbit1}
-vtrim0 trim0_drive 0 dc {trimbit0}
+
+* TRIM PINS
+* The code is one source, so a .dc sweep can step it, and each pin driver decodes its bit.
+vcode code 0 dc {trim}
+btrim4 trim4_drive 0 v = {vddd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+btrim3 trim3_drive 0 v = {vddd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+btrim2 trim2_drive 0 v = {vddd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+btrim1 trim1_drive 0 v = {vddd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+btrim0 trim0_drive 0 v = {vddd} * (floor(v(code) + 0.5) - 2 * floor((v(code) + 0.5) / 2))
 rtrim4 trim4_drive TRIM4 200
 rtrim3 trim3_drive TRIM3 200
 rtrim2 trim2_drive TRIM2 200

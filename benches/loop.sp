@@ -23,20 +23,8 @@ chold xdut.xana.xcore.g 0 1e-18
 .control
 let margins = vector(7)
 let point = 0
-let level = 0
-op
-let level = v(vddd_source)
 foreach code 16 0 31
-  if $code = 0
-    alter vtrim4 dc = 0
-  end
-  if $code = 31
-    alter vtrim4 dc = $&level
-    alter vtrim3 dc = $&level
-    alter vtrim2 dc = $&level
-    alter vtrim1 dc = $&level
-    alter vtrim0 dc = $&level
-  end
+  alter vcode dc = $code
   if $code = 16
     set loads = ( 0 2.5 5 -0.375 0.375 )
   else

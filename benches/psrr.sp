@@ -18,20 +18,8 @@ let supply = vector(2)
 let at_dc = vector(3)
 let at_1mhz = vector(3)
 let point = 0
-let level = 0
-op
-let level = v(vddd_source)
 foreach code 16 0 31
-  if $code = 0
-    alter vtrim4 dc = 0
-  end
-  if $code = 31
-    alter vtrim4 dc = $&level
-    alter vtrim3 dc = $&level
-    alter vtrim2 dc = $&level
-    alter vtrim1 dc = $&level
-    alter vtrim0 dc = $&level
-  end
+  alter vcode dc = $code
   alter vps acmag = 1
   alter iload acmag = 0
   ac dec 1 1 1e6

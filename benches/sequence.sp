@@ -18,13 +18,20 @@ vtm0 tm0_drive 0 dc 0
 
 * Input current is read from the drops across the 0.5 Ohm Kelvin traces.
 .control
+save v(rail) v(inp) v(shunt_lo) v(inn) v(out) v(vdd) v(vddd) v(ibias) v(xdut.xana.force) v(xdut.por_n) v(xdut.xana.xcore.a) v(xdut.xana.xcore.g) v(xdut.xana.mid) v(xdut.xana.refsw) v(xdut.xana.t) v(xdut.xana.sense) v(xdut.xana.xbias.nt) v(xdut.xana.inj_on)
 run
-let input_ua = abs(v(rail, inp) + v(shunt_lo, inn)) / 0.5 * 1e6
+let input_ua = abs(v(rail) - v(inp) + v(shunt_lo) - v(inn)) / 0.5 * 1e6
+let drop = v(rail) - v(shunt_lo)
 meas tran off_ua max input_ua from=0.5u to=10u
 meas tran ramp_ua max input_ua from=10u to=40u
 meas tran out_end find v(out) at=39.9u
-meas tran drop_end find v(rail, shunt_lo) at=39.9u
+meas tran drop_end find drop at=39.9u
 let recovered_error_pct = abs(out_end - 0.3 - 20 * drop_end) * 100
 print off_ua ramp_ua recovered_error_pct
+let probe_inp_ua = (v(rail) - v(inp)) / 0.5 * 1e6
+let probe_inn_ua = (v(shunt_lo) - v(inn)) / 0.5 * 1e6
+set wr_singlescale
+set wr_vecnames
+wrdata probe.txt probe_inp_ua probe_inn_ua v(vdd) v(vddd) v(ibias) v(xdut.xana.force) v(xdut.por_n) v(inp) v(inn) v(xdut.xana.xcore.a) v(xdut.xana.xcore.g) v(xdut.xana.mid) v(xdut.xana.refsw) v(xdut.xana.t) v(xdut.xana.sense) v(xdut.xana.xbias.nt) v(xdut.xana.inj_on) v(out)
 .endc
 .end

@@ -22,12 +22,14 @@ vtm0 tm0_drive 0 dc 0 pwl(0 0 4u 0 4.001u {vddd} 6u {vddd} 6.001u 0)
 * with 2.5 A in the shunt throughout.
 .control
 run
+let test_voltage = v(inp) - v(xdut.xana.t)
+let drop = v(rail) - v(shunt_lo)
 meas tran out_zero find v(out) at=2.9u
 meas tran out_short find v(out) at=5.9u
 meas tran out_inject find v(out) at=7.9u
-meas tran test_drop find v(inp, xdut.xana.t) at=7.9u
+meas tran test_drop find test_voltage at=7.9u
 meas tran out_sense find v(out) at=9.9u
-meas tran shunt_drop find v(rail, shunt_lo) at=9.9u
+meas tran shunt_drop find drop at=9.9u
 let short_error_uv = abs(out_short - out_zero) / 20 * 1e6
 let inject_error_pct = abs((out_inject - out_short) / (20 * test_drop) - 1) * 100
 let sense_gain_vv = (out_sense - out_zero) / shunt_drop

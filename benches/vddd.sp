@@ -20,8 +20,9 @@ vtm0 tm0_drive 0 dc 0 pwl(0 0 1u 0 1.001u {vddd} 4u {vddd} 4.001u 0)
 .tran 10n 70u
 
 .control
+save v(rail) v(shunt_lo) v(out) v(vddd) v(xdut.sel_sense) v(xdut.sel_short) v(xdut.sel_inject) v(xdut.inj_en) v(xdut.por_n) v(xdut.xctrl.reset_n) v(xdut.xana.force) v(xdut.xana.sense) v(xdut.xana.short) v(xdut.xana.inject) v(xdut.xana.inj_on) v(xdut.xana.dac4) v(xdut.xana.dac3) v(xdut.xana.dac0) v(xdut.xana.refsw) v(xdut.xana.xpok.valid) v(xdut.xana.xpok.delay) v(xdut.xana.xpok.vdd_ok)
 run
-let ideal = 0.3 + 20 * v(rail, shunt_lo)
+let ideal = 0.3 + 20 * (v(rail) - v(shunt_lo))
 let error_pct = abs(v(out) - ideal) * 100
 meas tran short_out find v(out) at=4.9u
 meas tran absent_error_pct max error_pct from=20u to=55u
@@ -29,5 +30,8 @@ meas tran return_error_pct max error_pct from=65u to=70u
 meas tran sense_after find v(xdut.sel_sense) at=69u
 meas tran short_after find v(xdut.sel_short) at=69u
 print short_out absent_error_pct return_error_pct sense_after short_after
+set wr_singlescale
+set wr_vecnames
+wrdata probe.txt error_pct v(vddd) v(out) v(xdut.sel_sense) v(xdut.sel_short) v(xdut.sel_inject) v(xdut.inj_en) v(xdut.por_n) v(xdut.xctrl.reset_n) v(xdut.xana.force) v(xdut.xana.sense) v(xdut.xana.short) v(xdut.xana.inject) v(xdut.xana.inj_on) v(xdut.xana.dac4) v(xdut.xana.dac3) v(xdut.xana.dac0) v(xdut.xana.refsw) v(xdut.xana.xpok.valid) v(xdut.xana.xpok.delay) v(xdut.xana.xpok.vdd_ok)
 .endc
 .end

@@ -61,8 +61,9 @@ R2.2. Where the cover is not built yet, the row says so and the item stands in
      - Mode changes leave REFIN floating through the break and the opening
        switch injects charge. Reset swapped the selects with no break.
      - costs margin at every mode change
-     - Non-overlap made at VDD from the level-shifter outputs, half-size dummy
-       switches, a 2-cycle logic break, reset through the same path.
+     - Non-overlap made at VDD from the level-shifter outputs, dummy switches
+       (a quarter of the switch width, since half-size ones held +17 mV on
+       REFIN), a 2-cycle logic break, reset through the same path.
      - Pending: the bench through every transition and a reset in each mode
        with the rail stimulus on is not built yet.
    * - DR7
@@ -92,16 +93,17 @@ R2.2. Where the cover is not built yet, the row says so and the item stands in
        budgeted.
      - costs margin on gain and inject
      - OTA gain of at least 76 dB at ss_hot.
-     - ``dc`` prints V(A) - V(INN) at both points and the OTA's incremental
-       gain between them.
+     - ``dc`` prints V(A) - V(INN) at both points. ``ota`` prints the OTA's
+       open-loop gain from an ac run inside the closed loop, held to 76 dB at
+       every corner by the row ``ota_gain``.
    * - DR11
      - At code 31 the PMOS-side sources see VDD on their drains while the
        sinks do not, which costs supply rejection and gain.
      - blocks psrr_dc at the code ends
      - Every source into A or MID cascoded, each mirror's reference at its
        outputs' drain voltage.
-     - ``psrr`` at codes 0, 16 and 31, the trim sweep, and the MID balance
-       printed by ``dc``.
+     - ``psrr`` at codes 0, 16 and 31 and the trim sweep. The MID current
+       balance from the operating point is pending.
    * - DR12
      - With the loop closed, the admittance of node A is dominated by the loop
        and reads about -300 pF.
@@ -114,7 +116,8 @@ R2.2. Where the cover is not built yet, the row says so and the item stands in
        0.37 V, not 0.39 V.
      - minor
      - Figure corrected.
-     - ``dc`` prints VDS - VDSAT of MN at 50 mV.
+     - ``ota`` prints VDS - Vdsat of MN at 90% and at full scale, held to
+       0.1 V at every corner by the row ``mn_headroom``.
    * - R2.1
      - VDDD drops and returns with CLK stopped and RST_N high. Nothing reset
        the controller, so it could wake in short or inject mode once the
@@ -130,6 +133,6 @@ R2.2. Where the cover is not built yet, the row says so and the item stands in
      - A clock burst that ends too early after a TM change leaves every switch
        open and REFIN floating.
      - costs the function after a mode change
-     - The pin table states that CLK must give at least 6 rising edges after
-       the last TM change.
+     - The pin table in the README states that CLK must give at least 6 rising
+       edges after the last TM change.
      - ``testmode`` gives exactly 6 edges after each change.

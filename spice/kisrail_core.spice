@@ -16,7 +16,7 @@ xwireg G VSS cparasitic c=10f                     ; wire estimate
 xwiremid MID VSS cparasitic c=10f                 ; wire estimate
 
 * RESISTOR ARRAY
-* Each resistor is a series string of one 1 kOhm rppd unit so that the ratios track. Dummies end every row.
+* Each resistor is a string of 1 kOhm rppd units, so the ratios track. Dummies end every row.
 xdummy1 VSS VSS VSS rppd w=2u l=7.5u        ; dummy, row end
 xrin1 INP rin1 VSS rppd w=2u l=7.5u         ; unit
 xrin2 rin1 A VSS rppd w=2u l=7.5u           ; unit

@@ -22,23 +22,28 @@ xinvalidp1 invalid valid VDD VDD sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p
 xinvalidp2 invalid vdd_ok VDD VDD sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u        ; as xinvalidp1
 
 * RELEASE DELAY
-* The delay is a plain RC from VDD, so it tracks only rhigh and MIM spread and draws no static
-* current in either state. The capacitor is emptied at once when VDDD drops.
-xcharge top invalid VDD VDD sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u         ; on resistance negligible next to 1 MOhm
+* The delay node rests at VSS while VDDD is valid and is filled to VDD at once when VDDD drops.
+* It rested at VDD before, and the operating point then often failed to converge: the solver's
+* gmin pulls a 1 MOhm node low, which held FORCE until late and made the shifters flip at the end.
+xreadyn ready invalid VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u         ; drives two gates only
+xreadyp ready invalid VDD VDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u           ; 2x n for hole mobility
+xdrain top ready VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u             ; on resistance negligible next to 1 MOhm
 xres1 top res1 VSS rhigh w=0.5u l=92u                                                                ; 4 x 272 kOhm, RC about 1.3 us at typ
 xres2 res1 res2 VSS rhigh w=0.5u l=92u                                                               ; as xres1
 xres3 res2 res3 VSS rhigh w=0.5u l=92u                                                               ; as xres1
 xres4 res3 delay VSS rhigh w=0.5u l=92u                                                              ; as xres1
 xcap delay VSS cap_cmim w=28u l=28u                                                                  ; 1.18 pF, sets the 0.6 to 1.3 us delay with R
-xempty delay invalid VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u           ; empties 1.2 pF in tens of ns
+xfill delay ready VDD VDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u              ; fills 1.2 pF in tens of ns
 
 * OUTPUT BUFFERS
-xlaten late delay VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u             ; long to limit crowbar on the slow ramp
+xlaten late delay VSS VSS sg13_hv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u             ; long to limit crowbar on the slow edge
 xlatep late delay VDD VDD sg13_hv_pmos w=0.6u l=2u as=0.204p ad=0.204p ps=1.88u pd=1.88u             ; as xlaten, trip near VDD/2
 xholdn hold late VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u             ; sharpens the slow edge
 xholdp hold late VDD VDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u               ; 2x n for hole mobility
-xforcen FORCE hold VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u             ; force pins of nine shifters, about 100 fF
-xforcep FORCE hold VDD VDD sg13_hv_pmos w=2u l=0.45u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u        ; as xforcen
+xfirstn first hold VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u           ; keeps FORCE equal to delay
+xfirstp first hold VDD VDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u             ; 2x n for hole mobility
+xforcen FORCE first VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u            ; force pins of nine shifters, about 100 fF
+xforcep FORCE first VDD VDD sg13_hv_pmos w=2u l=0.45u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u       ; as xforcen
 
 * RESET OUTPUT AT VDDD
 * The pull-up is a PMOS from VDDD with its well on VDDD, so POR_N never rises above VDDD.

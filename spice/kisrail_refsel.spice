@@ -32,12 +32,11 @@ xswshort REFSW gate_short INP VSS sg13_hv_nmos w=8u l=0.45u ng=4 as=2.12p ad=1.5
 xswinject REFSW gate_inject T VSS sg13_hv_nmos w=8u l=0.45u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u     ; as xswshort
 
 * CHARGE INJECTION DUMMIES
-* The rail side is low impedance, so most of a switch's channel charge returns to the rail and
-* these half-size dummies overcompensate (about +17 mV held on REFIN at tt, -20 mV without them).
-* A quarter size (w=2u) brings the held step under 1 mV at tt.
-xdumsense REFSW gate_sense_b REFSW VSS sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u   ; half of the switch width
-xdumshort REFSW gate_short_b REFSW VSS sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u   ; as xdumsense
-xduminject REFSW gate_inject_b REFSW VSS sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; as xdumsense
+* The rail side is low impedance, so most of a switch's channel charge returns to the rail.
+* Half-size dummies held about +17 mV on REFIN at tt (-20 mV with none), so they are a quarter size.
+xdumsense REFSW gate_sense_b REFSW VSS sg13_hv_nmos w=2u l=0.45u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u   ; quarter of the switch width
+xdumshort REFSW gate_short_b REFSW VSS sg13_hv_nmos w=2u l=0.45u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u   ; as xdumsense
+xduminject REFSW gate_inject_b REFSW VSS sg13_hv_nmos w=2u l=0.45u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; as xdumsense
 .ends kisrail_refsel
 
 .subckt kisrail_refsel_leg VDD VSS ENABLE_B BLOCK1 BLOCK2 GATE GATE_B HOLD

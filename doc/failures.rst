@@ -1,0 +1,59 @@
+Design failures
+===============
+
+We keep a short note of every failure met while the channel was brought up, with its
+cause and the fix. The runs named are schematic runs at the typical corner.
+
+OTA dead after VDD rose
+-----------------------
+
+- Seen in ``startup``: OUT stayed at 0 V and the OTA drew no current once VDD was up.
+- Cause: the cascode-bias generators of the folded-cascode OTA were each gated by a
+  cascode taken from the other generator's line, so with both lines at the rail neither
+  could start. The state with zero current was stable.
+- Fix: the generators now drain straight into their lines (vn2, vp2 and vpc). OUT
+  reaches 0.3005 V at zero current about 6 us after the ramp.
+
+Trim and inject nets shorted to the pins
+----------------------------------------
+
+- Seen in the operating point: 400 uA more supply current than the budget, and trim
+  codes that did not move OUT.
+- Cause: ngspice folds node names to lower case, so the level-shifter outputs trim0 to
+  trim4 inside kisrail_ana were the same nets as the pins TRIM0 to TRIM4, and inj_en was
+  the pin INJ_EN. Each shifter output fought the 200 Ohm pin driver.
+- Fix: the internal nets are dac0 to dac4 (with dac0b to dac4b) and inj_on (with
+  inj_onb). The supply current came down to 178 uA at tt by operating point.
+
+Charge held on REFIN by the dummy switches
+------------------------------------------
+
+- Seen in a transient of the switch block: a switch opening left about +17 mV on REFIN
+  with half-size dummies, and -20 mV with none.
+- Cause: the rail side of each switch is a low impedance, so most of the channel charge
+  leaves through it, and a dummy of half the switch width puts back more than stays on
+  REFIN.
+- Fix: the dummies are a quarter of the switch width, which left under 1 mV at tt.
+
+Measures of a voltage difference
+--------------------------------
+
+- Seen in ``channel`` and ``testmode``: every figure was void although the waveforms
+  were right.
+- Cause: ngspice's ``meas`` does not take ``v(a, b)``, so the measure of the shunt drop
+  failed and every figure built on it was dropped.
+- Fix: the benches form the difference with ``let`` first and measure that vector.
+
+Operating point lost away from trim code 16
+-------------------------------------------
+
+- Seen in ``loop`` and ``psrr``: at trim codes 0 and 31 the operating point failed by gmin
+  and by source stepping, and the transient fallback stopped with a timestep too small.
+  Most codes failed, 16 to 18 converged.
+- Cause: the release delay of kisrail_pok rested at VDD behind 1.1 MOhm. While the solver
+  stepped gmin down, gmin held that node low, so FORCE stayed asserted and every level
+  shifter sat in its forced state (sense mode, code 16). When gmin was small enough FORCE
+  let go and the trim latches had to flip all at once, which Newton could not follow.
+- Fix: the delay node now rests at VSS while VDDD is valid and is filled to VDD when
+  VDDD drops, with FORCE equal to the node. The operating point converges at codes 0,
+  15 and 31 by dynamic gmin stepping.
