@@ -17,7 +17,7 @@ $(CONTROLLER): rtl/kisrail_ctrl.sv scripts/synth_ctrl.tcl scripts/ctrl_netlist.p
 channel: $(CONTROLLER)
 	signoff sim signoff/kisrail.toml channel --corner tt --samples 0
 
-unit:
+unit: $(CONTROLLER)
 	python3 -m pytest -q tests
 
 signoff: $(CONTROLLER)

@@ -7,9 +7,7 @@ vcm rail_stim rail_source dc 0
 vps vdd_stim vdd_source dc 0
 vpsd vddd_stim vddd_source dc 0
 iload shunt_lo 0 dc 0 pwl(0 0 2.5u 0 2.51u 1 4u 1 4.01u 2 5.5u 2 5.51u 3 7u 3 7.01u 4 8.5u 4 8.51u 5)
-vclock clock 0 pulse(0 {vddd} 0 1n 1n 9n 20n)
-vburst burst 0 pwl(0 0 0.311u 0 0.3111u 1 0.511u 1 0.5111u 0)
-bclk clk_drive 0 v = v(clock) * v(burst)
+vclk clk_drive 0 dc 0 pulse(0 {vddd} 0.32u 1n 1n 9n 20n 10)
 vrst rst_drive 0 dc 0 pwl(0 0 200n 0 201n {vddd})
 vtm1 tm1_drive 0 dc 0
 vtm0 tm0_drive 0 dc 0

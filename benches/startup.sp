@@ -12,7 +12,9 @@ vrst rst_drive 0 dc 0 pwl(0 0 100n 0 101n {vddd})
 vtm1 tm1_drive 0 dc 0
 vtm0 tm0_drive 0 dc 0
 
-.options method=gear
+* A tight truncation-error bound (trtol=1) keeps ngspice from losing the low-impedance rail
+* nodes at the fast edges of this run, where the default stopped with a timestep too small.
+.options method=gear trtol=1
 .tran 10n 12u 0 20n
 
 * Ready means OUT within 1% of full scale (10 mV) of its final value for good, counted from

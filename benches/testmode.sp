@@ -2,21 +2,23 @@ Kisrail test modes with the controller acting
 .include env.spice
 
 * STIMULUS
-* CLK runs only in bursts of 6 rising edges after each TM change, the number that the
-* controller needs before the clock may stop. Gate edges fall where the clock is low.
+* CLK runs only in bursts of 6 rising edges after each TM change, the least that the
+* controller needs before the clock may stop.
 vcm rail_stim rail_source dc 0
 vps vdd_stim vdd_source dc 0
 vpsd vddd_stim vddd_source dc 0
 iload shunt_lo 0 dc 0 pwl(0 0 3u 0 3.01u 2.5)
-vclock clock 0 pulse(0 {vddd} 0 1n 1n 9n 20n)
-vburst burst 0 pwl(0 0 4.011u 0 4.0111u 1 4.131u 1 4.1311u 0 6.011u 0 6.0111u 1 6.131u 1 6.1311u 0 8.011u 0 8.0111u 1 8.131u 1 8.1311u 0)
-bclk clk_drive 0 v = v(clock) * v(burst)
+vclk clk_drive clk_short dc 0 pulse(0 {vddd} 4.02u 1n 1n 9n 20n 6)
+vclkinject clk_short clk_sense dc 0 pulse(0 {vddd} 6.02u 1n 1n 9n 20n 6)
+vclksense clk_sense 0 dc 0 pulse(0 {vddd} 8.02u 1n 1n 9n 20n 6)
 vrst rst_drive 0 dc 0 pwl(0 0 200n 0 201n {vddd})
 vtm1 tm1_drive 0 dc 0 pwl(0 0 6u 0 6.001u {vddd} 8u {vddd} 8.001u 0)
 vtm0 tm0_drive 0 dc 0 pwl(0 0 4u 0 4.001u {vddd} 6u {vddd} 6.001u 0)
 
-.options method=gear
-.tran 1n 10u
+* A tight truncation-error bound (trtol=1) keeps ngspice from losing the low-impedance rail
+* nodes at the fast edges of this run, where the default stopped with a timestep too small.
+.options method=gear trtol=1
+.tran 1n 10u 0 10n
 
 * Zero current in sense mode, then short (TM 01), inject (TM 10) and sense again (TM 00)
 * with 2.5 A in the shunt throughout.

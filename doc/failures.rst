@@ -57,3 +57,31 @@ Operating point lost away from trim code 16
 - Fix: the delay node now rests at VSS while VDDD is valid and is filled to VDD when
   VDDD drops, with FORCE equal to the node. The operating point converges at codes 0,
   15 and 31 by dynamic gmin stepping.
+
+Input resistors outside the poly model's range
+----------------------------------------------
+
+- Seen in ``testmode`` at a 1.32 V rail and in ``startup``: ngspice stopped with a timestep
+  too small at switch edges, naming INP or the rail, and a few mismatch samples of ``trim``
+  lost their operating point. The ``testmode`` run and the failed sample's operating point
+  both passed with Rin, Rref and Rtest made ideal in a copy of the netlist.
+- Cause: the rppd units of Rin, Rref and Rtest had their body at VSS while their terminals sat
+  at the rail. The model warned on exactly those units that V(i,c) exceeded its vmax, and
+  Newton lost the input nodes there.
+- Fix: those rows sit over an n-well tied to INP, so the bodies follow the rail. The
+  ``testmode`` run at 1.32 V passes, and the operating point of the failed ``trim`` sample
+  converges.
+
+Floating node and latch in the detector
+---------------------------------------
+
+- Seen while VDD ramped in ``startup``: the node between the hysteresis switch and its load
+  went to -6 V, and the run later stopped with a timestep too small. Later, in ``dc`` at
+  ff_cold, the operating point of some mismatch samples failed by every method ngspice has.
+  It converged with the detector made ideal, and with its hysteresis leg removed.
+- Cause: the switch of the hysteresis leg sat below the long load device, so with both off
+  the node had no path. Moved to the VDD side, the leg still formed a latch with the detector
+  that the solver could not settle while it stepped gmin.
+- Fix: the detector has no hysteresis. The release delay after it already keeps FORCE
+  asserted until VDDD has been valid for about 1 us, so a VDDD that hovers at the trip point
+  cannot release the channel.

@@ -17,12 +17,15 @@ xwiremid MID VSS cparasitic c=10f                 ; wire estimate
 
 * RESISTOR ARRAY
 * Each resistor is a string of 1 kOhm rppd units, so the ratios track. Dummies end every row.
-xdummy1 VSS VSS VSS rppd w=2u l=7.5u        ; dummy, row end
-xrin1 INP rin1 VSS rppd w=2u l=7.5u         ; unit
-xrin2 rin1 A VSS rppd w=2u l=7.5u           ; unit
-xrref1 REFSW rref1 VSS rppd w=2u l=7.5u     ; unit
-xrref2 rref1 REFIN VSS rppd w=2u l=7.5u     ; unit
-xdummy2 VSS VSS VSS rppd w=2u l=7.5u        ; dummy, row end
+* The rows of Rin, Rref and Rtest sit over an n-well tied to INP, so their bodies follow the rail.
+* With the body at VSS the poly model ran above its vmax at a 1.32 V rail, and ngspice lost the
+* input nodes at switch edges and in some operating points.
+xdummy1 INP INP INP rppd w=2u l=7.5u        ; dummy, row end
+xrin1 INP rin1 INP rppd w=2u l=7.5u         ; unit
+xrin2 rin1 A INP rppd w=2u l=7.5u           ; unit
+xrref1 REFSW rref1 INP rppd w=2u l=7.5u     ; unit
+xrref2 rref1 REFIN INP rppd w=2u l=7.5u     ; unit
+xdummy2 INP INP INP rppd w=2u l=7.5u        ; dummy, row end
 
 xdummy3 VSS VSS VSS rppd w=2u l=7.5u        ; dummy, row end
 xrout1 MID rout1 VSS rppd w=2u l=7.5u       ; unit
@@ -37,18 +40,18 @@ xrout9 rout8 rout9 VSS rppd w=2u l=7.5u     ; unit
 xrout10 rout9 VREF VSS rppd w=2u l=7.5u     ; unit
 xdummy4 VSS VSS VSS rppd w=2u l=7.5u        ; dummy, row end
 
-xdummy5 VSS VSS VSS rppd w=2u l=7.5u        ; dummy, row end
-xrtest1 INP rtest1 VSS rppd w=2u l=7.5u     ; unit
-xrtest2 rtest1 rtest2 VSS rppd w=2u l=7.5u  ; unit
-xrtest3 rtest2 rtest3 VSS rppd w=2u l=7.5u  ; unit
-xrtest4 rtest3 rtest4 VSS rppd w=2u l=7.5u  ; unit
-xrtest5 rtest4 rtest5 VSS rppd w=2u l=7.5u  ; unit
-xrtest6 rtest5 rtest6 VSS rppd w=2u l=7.5u  ; unit
-xrtest7 rtest6 rtest7 VSS rppd w=2u l=7.5u  ; unit
-xrtest8 rtest7 rtest8 VSS rppd w=2u l=7.5u  ; unit
-xrtest9 rtest8 rtest9 VSS rppd w=2u l=7.5u  ; unit
-xrtest10 rtest9 T VSS rppd w=2u l=7.5u      ; unit
-xdummy6 VSS VSS VSS rppd w=2u l=7.5u        ; dummy, row end
+xdummy5 INP INP INP rppd w=2u l=7.5u        ; dummy, row end
+xrtest1 INP rtest1 INP rppd w=2u l=7.5u     ; unit
+xrtest2 rtest1 rtest2 INP rppd w=2u l=7.5u  ; unit
+xrtest3 rtest2 rtest3 INP rppd w=2u l=7.5u  ; unit
+xrtest4 rtest3 rtest4 INP rppd w=2u l=7.5u  ; unit
+xrtest5 rtest4 rtest5 INP rppd w=2u l=7.5u  ; unit
+xrtest6 rtest5 rtest6 INP rppd w=2u l=7.5u  ; unit
+xrtest7 rtest6 rtest7 INP rppd w=2u l=7.5u  ; unit
+xrtest8 rtest7 rtest8 INP rppd w=2u l=7.5u  ; unit
+xrtest9 rtest8 rtest9 INP rppd w=2u l=7.5u  ; unit
+xrtest10 rtest9 T INP rppd w=2u l=7.5u      ; unit
+xdummy6 INP INP INP rppd w=2u l=7.5u        ; dummy, row end
 
 * PEDESTAL SOURCE
 * The reference current drops 0.27 to 0.6 V across xpedrp, which biases the cascode gates below the mirror gate.

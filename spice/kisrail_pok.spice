@@ -1,9 +1,9 @@
 .subckt kisrail_pok VDD VDDD VSS FORCE POR_N
 
 * DETECTOR
+* No hysteresis: the release delay already filters a VDDD that hovers at the trip point, and a
+* hysteresis latch here made the operating point fail to converge in some mismatch samples.
 xload sense VSS VDD VDD sg13_hv_pmos w=0.3u l=60u as=0.102p ad=0.102p ps=1.28u pd=1.28u              ; about 0.5 uA load, drawn while VDDD is valid
-xhyst hyst_mid VSS VDD VDD sg13_hv_pmos w=0.3u l=30u as=0.102p ad=0.102p ps=1.28u pd=1.28u           ; 2x extra load while invalid, for hysteresis
-xhsw sense valid hyst_mid VDD sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u      ; switch only, minimum
 xdet sense VDDD VSS VSS sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u                  ; W/L sets the trip near 0.7 to 0.9 V
 
 * VDD LEVEL CHECK
