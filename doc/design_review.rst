@@ -33,7 +33,7 @@ R2.2. Where the cover is not built yet, the row says so and the item stands in
      - No p-type diffusion on those nodes. Switches and the test-current
        steering are sg13_hv NMOS, and the pedestal reaches A through an NMOS.
      - ``sequence``: rail live and full-scale load with VDD off, then VDD
-       ramping. Row ``seq_off``: I(INP) + I(INN) at most 1 uA.
+       ramping. Row ``sequence_off``: I(INP) + I(INN) at most 1 uA.
    * - DR3
      - A part trimmed to the edge of the range at zero current leaves MN with
        0.125 uA of a 2 uA pedestal, so the loop slows and start-up takes 9 us.
@@ -56,7 +56,7 @@ R2.2. Where the cover is not built yet, the row says so and the item stands in
      - kisrail_pok forces sense mode, the test current off and trim code 16
        while VDDD is absent.
      - ``vddd``: VDDD at 0 V for 50 us and returning. Rows ``vddd_absent`` and
-       ``vddd_return``.
+       ``vddd_return``, and POR_N printed when VDDD is back at 75%.
    * - DR6
      - Mode changes leave REFIN floating through the break and the opening
        switch injects charge. Reset swapped the selects with no break.

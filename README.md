@@ -30,12 +30,44 @@ load side (sense), its supply side (short) and the foot of an on-chip test resis
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated
-wire loads, the controller as kit standard cells), simulated at the typical corner with
-`signoff sim signoff/kisrail.toml BENCH --corner tt --samples 0`. The corners, mismatch and
-the drawn core are not run yet; signoff/pending lists what is still open.
+Every figure below comes from the schematic: transistors with junction areas and estimated
+wire loads, and the controller as kit standard cells. They were read from one whole
+`signoff run signoff/kisrail.toml` over the four corners (tt, ss_cold, ss_hot, ff_cold), both
+rail ends where a row asks for them, and 20 mismatch samples for gain and offset. The worst
+value is given with the corner where it fell. Nothing is drawn or extracted yet.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| channel error, typical | 2 % | 0.144 % | tt | met |
+| channel error, every corner and rail end | 2 % | 0.303 % | ss_cold, rail 1.0 V | met |
+| gain with mismatch | 19.6 to 20.4 V/V | 19.869 to 20.126 V/V in 153 of 160 runs | ff_cold | open, 7 runs lose their operating point |
+| offset after trim, with mismatch | 500 uV | 233.5 uV in 56 of 60 samples | ss_hot | open, 4 samples lose an operating point |
+| offset before trim | reported | 1443.5 uV | ss_hot | reported from 56 samples |
+| CMRR at DC | 70 dB | 117.3 dB | ff_cold, rail 1.0 V | met |
+| CMRR at 1 MHz | 40 dB | 56.5 dB | ss_hot, rail 1.32 V | met |
+| PSRR at DC | 60 dB | 65.9 dB | ss_cold, rail 1.32 V | met |
+| PSRR at 1 MHz | 30 dB | 43.3 dB | ss_hot, rail 1.32 V | met |
+| settling to 1%, 10% to 90% step | 1000 ns | 248 ns | ss_hot, rail 1.32 V | met |
+| phase margin, OTA loop | 55 deg | 73.2 deg | ff_cold | met |
+| phase margin, buffer | 55 deg | 66.5 deg | ff_cold | met |
+| start-up | 10 us | 5.38 us | ss_cold | met |
+| node A capacitance at 1 MHz | 0.8 pF | 0.488 pF | ff_cold | met |
+| inject step error | 1 % | 0.111 % | ff_cold, rail 1.32 V | met |
+| short error, input-referred | 500 uV | 0.03 uV | ff_cold, rail 1.32 V | met |
+| supply current | 350 uA | 191.3 uA | tt | met |
+| input noise, 1 kHz to 1 MHz (stretch) | 20 uVrms | 21.84 uVrms | tt | missed |
+| OTA open-loop gain (own row) | 76 dB | 95.8 dB | ss_hot | met |
+| MN VDS - Vdsat at full scale (own row) | 0.1 V | 0.201 V | ss_hot | met |
+| phase margin at a trim edge (own row) | 55 deg | 79.0 deg | tt | met |
+| start-up at a trim edge (own row) | 10 us | 4.47 us | tt | met |
+| I(INP) + I(INN) with VDD off (own row) | 1 uA | 56 pA | tt | met |
+| error with VDDD absent and after it returns (own rows) | 2 % | 0.086 % | tt | met |
+
+The rows of the model, the controller's bench and its flow have no bench yet. The OTA tail
+and pedestal sink headroom (ota bench) were printed at each corner by
+`signoff sim signoff/kisrail.toml ota --corner CORNER --samples 0`: the tail keeps 0.17 V
+and its cascode 0.23 V at ss_cold with a 1.32 V rail, and the pedestal sink keeps 0.13 V at
+ss_hot with MID at 0.277 V (code 0, zero current).
 
 ## Pins
 
@@ -95,4 +127,25 @@ that was asked for was served.
 
 ## Bench times
 
-BENCH_TIMES
+Each bench was timed from its run folder at the typical corner in the same whole run, and
+multiplied by the number of runs that the rows ask for. The whole run took 30 minutes on 8
+cores (1785 s for the rows and 11 s for the planted fault).
+
+| Bench | One run at tt (s) | Runs | CPU (min) |
+|---|---|---|---|
+| dc | 11 | 161 | 29.6 |
+| trim | 69 | 60 | 69.3 |
+| testmode | 176 | 8 | 23.5 |
+| startup | 203 | 4 | 13.5 |
+| channel | 54 | 9 | 8.0 |
+| loop | 101 | 4 | 6.8 |
+| psrr | 47 | 8 | 6.2 |
+| cmrr | 33 | 8 | 4.3 |
+| idd | 213 | 1 | 3.6 |
+| settle | 23 | 8 | 3.1 |
+| buffer | 44 | 4 | 3.0 |
+| vddd | 176 | 1 | 2.9 |
+| sequence | 103 | 1 | 1.7 |
+| ota | 18 | 4 | 1.2 |
+| cin | 8 | 4 | 0.5 |
+| noise | 9 | 1 | 0.1 |
