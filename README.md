@@ -33,8 +33,9 @@ load side (sense), its supply side (short) and the foot of an on-chip test resis
 Every figure below comes from the schematic: transistors with junction areas and estimated
 wire loads, and the controller as kit standard cells. They were read from one whole
 `signoff run signoff/kisrail.toml` over the four corners (tt, ss_cold, ss_hot, ff_cold), both
-rail ends where a row asks for them, and 20 mismatch samples for gain and offset. The worst
-value is given with the corner where it fell. Nothing is drawn or extracted yet.
+rail ends where a row asks for them, and 20 mismatch samples for gain and offset. The run of
+.ci/run on a clean clone gave the same table. The worst value is given with the corner where
+it fell. Nothing is drawn or extracted yet.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -111,7 +112,7 @@ the IHP SG13G2 PDK under $PDK_ROOT. Only a run that ends in SIGNOFF PASS is sign
 that ends in SIGNOFF OPEN has met every row except those in signoff/pending.
 
 From PyPI the project takes numpy (the trim bench) and pytest (the unit tests). Every package
-that was asked for was served.
+that was asked for was served. Nothing imports scipy yet, so it is not installed.
 
 ## Layout of the repository
 
