@@ -85,3 +85,15 @@ Floating node and latch in the detector
 - Fix: the detector has no hysteresis. The release delay after it already keeps FORCE
   asserted until VDDD has been valid for about 1 us, so a VDDD that hovers at the trip point
   cannot release the channel.
+
+Transients stopped at fast edges
+--------------------------------
+
+- Seen in ``startup``, ``testmode``, ``sequence`` and ``vddd``: ngspice stopped with a
+  timestep too small at clock edges, at switch edges and where FORCE let go, even after the
+  fixes above.
+- Cause: with the default truncation tolerance the step grew too long before those edges,
+  and Newton then left for a solution of nan that no smaller step recovered from.
+- Fix: those benches run with ``trtol=1`` (7 by default). ``startup`` passed at tt with it,
+  where the variants with other tolerances, a smaller maximum step or the trapezoidal method
+  did not.
