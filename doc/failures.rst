@@ -90,10 +90,10 @@ Transients stopped at fast edges
 --------------------------------
 
 - Seen in ``startup``, ``testmode``, ``sequence`` and ``vddd``: ngspice stopped with a
-  timestep too small at clock edges, at switch edges and where FORCE let go, even after the
-  fixes above.
-- Cause: with the default truncation tolerance the step grew too long before those edges,
-  and Newton then left for a solution of nan that no smaller step recovered from.
+  timestep too small at clock edges, at switch edges and where FORCE let go.
+- Cause: not fully found. With the default truncation tolerance the step before those edges
+  was long, Newton failed there, and no smaller step recovered. The resistor and detector
+  fixes above removed some of the cases.
 - Fix: those benches run with ``trtol=1`` (7 by default). ``startup`` passed at tt with it,
   where the variants with other tolerances, a smaller maximum step or the trapezoidal method
   did not.
