@@ -2,8 +2,11 @@ PDK_ROOT ?= /opt/pdk
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONTROLLER := build/rtl/kisrail_ctrl.spice
+CORE_GDS := build/gds/kisrail_core.gds
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CORE_CDL := build/lvs/kisrail_core.cdl
 
-.PHONY: all channel controller test unit signoff clean
+.PHONY: all channel controller layout lvs-klayout test unit signoff clean
 
 all: channel
 
@@ -14,16 +17,28 @@ $(CONTROLLER): rtl/kisrail_ctrl.sv scripts/synth_ctrl.tcl scripts/ctrl_netlist.p
 	yosys -q -c scripts/synth_ctrl.tcl -l build/rtl/synth.log
 	python3 scripts/ctrl_netlist.py build/rtl/kisrail_ctrl.json $(STDCELL_SPICE) $@
 
-channel: $(CONTROLLER)
+layout: $(CORE_GDS)
+
+$(CORE_GDS): scripts/layout_core.py
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r scripts/layout_core.py -rd output=$@
+
+$(CORE_CDL): spice/kisrail_core.spice spice/kisrail_ota.spice spice/kisrail_core.ties scripts/core_cdl.py
+	python3 scripts/core_cdl.py spice/kisrail_core.spice $@ spice/kisrail_core.ties
+
+lvs-klayout: $(CORE_GDS) $(CORE_CDL)
+	python3 scripts/klayout_lvs.py $(CORE_GDS) $(CORE_CDL) kisrail_core build/lvs/klayout
+
+channel: $(CONTROLLER) $(CORE_GDS)
 	signoff sim signoff/kisrail.toml channel --corner tt --samples 0
 
-unit: $(CONTROLLER)
+unit: $(CONTROLLER) $(CORE_GDS)
 	python3 -m pytest -q tests
 
-signoff: $(CONTROLLER)
+signoff: $(CONTROLLER) $(CORE_GDS)
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-test: unit signoff
+test: unit lvs-klayout signoff
 
 clean:
 	rm -rf build spec

@@ -1,4 +1,4 @@
-Kisrail OTA open-loop gain and MN headroom
+Kisrail OTA open-loop gain, MN headroom and MID balance
 .include env.spice
 
 * STIMULUS
@@ -15,10 +15,11 @@ vtm0 tm0_drive 0 dc 0
 * The probe carries no DC, so the operating points are those of the channel alone.
 iprobe 0 xdut.xana.xcore.a dc 0 ac 1
 
+* Inside the core only node voltages are read, because the drawn core is simulated as an
+* extraction whose devices are renumbered.
 .control
-save v(out) v(vdd) v(xdut.xana.xcore.a) v(xdut.xana.xcore.refin) v(xdut.xana.xcore.g) v(xdut.xana.mid) @n.xdut.xana.xcore.xmn.nsg13_hv_nmos[vdss]
-+ v(xdut.xana.xcore.xota.tail) v(xdut.xana.xcore.xota.tailmid) @n.xdut.xana.xcore.xota.xtail.nsg13_hv_pmos[vdss]
-+ @n.xdut.xana.xcore.xota.xtailc.nsg13_hv_pmos[vdss] @n.xdut.xana.xcore.xpedsnk.nsg13_hv_nmos[vdss]
+save v(out) v(vref) v(inp) v(rail_source) v(xdut.xana.xcore.a) v(xdut.xana.xcore.refin) v(xdut.xana.xcore.g) v(xdut.xana.mid)
++ @n.xdut.xana.xdac.xmnsink.nsg13_hv_nmos[ids] @n.xdut.xana.xdac.xu4_0.xmpout.nsg13_hv_pmos[ids] @n.xdut.xana.xdac.xu4_1.xmpout.nsg13_hv_pmos[ids] @n.xdut.xana.xdac.xu4_2.xmpout.nsg13_hv_pmos[ids] @n.xdut.xana.xdac.xu4_3.xmpout.nsg13_hv_pmos[ids] @n.xdut.xana.xdac.xu4_4.xmpout.nsg13_hv_pmos[ids] @n.xdut.xana.xdac.xu4_5.xmpout.nsg13_hv_pmos[ids] @n.xdut.xana.xdac.xu4_6.xmpout.nsg13_hv_pmos[ids] @n.xdut.xana.xdac.xu4_7.xmpout.nsg13_hv_pmos[ids] @n.xdut.xana.xdac.xu4_8.xmpout.nsg13_hv_pmos[ids] @n.xdut.xana.xdac.xu4_9.xmpout.nsg13_hv_pmos[ids] @n.xdut.xana.xdac.xu4_10.xmpout.nsg13_hv_pmos[ids] @n.xdut.xana.xdac.xu4_11.xmpout.nsg13_hv_pmos[ids] @n.xdut.xana.xdac.xu4_12.xmpout.nsg13_hv_pmos[ids] @n.xdut.xana.xdac.xu4_13.xmpout.nsg13_hv_pmos[ids] @n.xdut.xana.xdac.xu4_14.xmpout.nsg13_hv_pmos[ids] @n.xdut.xana.xdac.xu4_15.xmpout.nsg13_hv_pmos[ids]
 
 * OTA OPEN-LOOP GAIN AT 50%
 ac lin 1 1 1
@@ -26,35 +27,38 @@ let ota_error = v(xdut.xana.xcore.a) - v(xdut.xana.xcore.refin)
 let ota_gain_db = db(v(xdut.xana.xcore.g) / ota_error)
 print ota_gain_db
 
-* MN HEADROOM AT 90% AND FULL SCALE
-* Vdsat is read from MN by its schematic name. Once kisrail_core is drawn, the extracted devices are
-* renumbered and this read voids the run unless signoff is given --schematic.
-dc iload 4.5 5 0.5
-let vds = v(xdut.xana.xcore.a) - v(xdut.xana.mid)
-let vdsat = @n.xdut.xana.xcore.xmn.nsg13_hv_nmos[vdss]
-let mn_vds_90_v = vds[0]
-let mn_margin_90_v = vds[0] - vdsat[0]
-let mn_vds_fs_v = vds[1]
-let mn_vdsat_fs_v = vdsat[1]
-let mn_margin_fs_v = vds[1] - vdsat[1]
-print mn_vds_90_v mn_margin_90_v mn_vds_fs_v mn_vdsat_fs_v mn_margin_fs_v
+* MID BALANCE AT ZERO CURRENT, CODE 16
+* The offset current is the current in Rout at zero input, taken at its nominal 10 kOhm.
+alter iload dc = 0
+op
+let dac_source_ua = (@n.xdut.xana.xdac.xu4_0.xmpout.nsg13_hv_pmos[ids] + @n.xdut.xana.xdac.xu4_1.xmpout.nsg13_hv_pmos[ids] + @n.xdut.xana.xdac.xu4_2.xmpout.nsg13_hv_pmos[ids] + @n.xdut.xana.xdac.xu4_3.xmpout.nsg13_hv_pmos[ids] + @n.xdut.xana.xdac.xu4_4.xmpout.nsg13_hv_pmos[ids] + @n.xdut.xana.xdac.xu4_5.xmpout.nsg13_hv_pmos[ids] + @n.xdut.xana.xdac.xu4_6.xmpout.nsg13_hv_pmos[ids] + @n.xdut.xana.xdac.xu4_7.xmpout.nsg13_hv_pmos[ids] + @n.xdut.xana.xdac.xu4_8.xmpout.nsg13_hv_pmos[ids] + @n.xdut.xana.xdac.xu4_9.xmpout.nsg13_hv_pmos[ids] + @n.xdut.xana.xdac.xu4_10.xmpout.nsg13_hv_pmos[ids] + @n.xdut.xana.xdac.xu4_11.xmpout.nsg13_hv_pmos[ids] + @n.xdut.xana.xdac.xu4_12.xmpout.nsg13_hv_pmos[ids] + @n.xdut.xana.xdac.xu4_13.xmpout.nsg13_hv_pmos[ids] + @n.xdut.xana.xdac.xu4_14.xmpout.nsg13_hv_pmos[ids] + @n.xdut.xana.xdac.xu4_15.xmpout.nsg13_hv_pmos[ids]) * 1e6
+let dac_sink_ua = @n.xdut.xana.xdac.xmnsink.nsg13_hv_nmos[ids] * 1e6
+let dac_balance_ua = dac_source_ua - dac_sink_ua
+let mid_offset_ua = (v(xdut.xana.mid) - v(vref)) / 10k * 1e6
+let rin_current_ua = (v(inp) - v(xdut.xana.xcore.a)) / 2k * 1e6
+print dac_source_ua dac_sink_ua dac_balance_ua mid_offset_ua rin_current_ua
 
-* OTA TAIL AT FULL SCALE
-let tail_vds = v(vdd) - v(xdut.xana.xcore.xota.tailmid)
-let cascode_vds = v(xdut.xana.xcore.xota.tailmid) - v(xdut.xana.xcore.xota.tail)
-let tail_margin = tail_vds - abs(@n.xdut.xana.xcore.xota.xtail.nsg13_hv_pmos[vdss])
-let cascode_margin = cascode_vds - abs(@n.xdut.xana.xcore.xota.xtailc.nsg13_hv_pmos[vdss])
-let tail_margin_v = vecmin(tail_margin)
-let tail_cascode_margin_v = vecmin(cascode_margin)
-print tail_margin_v tail_cascode_margin_v
+* MN HEADROOM AT FULL SCALE
+* The margin is how far the rail can fall below the corner's value at full scale before OUT
+* moves 0.5 mV. MN leaving saturation, the pedestal cascode at A and the OTA's output swing
+* all end it.
+alter iload dc = 5
+op
+let mn_vds_fs_v = v(xdut.xana.xcore.a) - v(xdut.xana.mid)
+print mn_vds_fs_v
+set rail_top = $&v(rail_source)
+let rail_bottom = v(rail_source) - 0.9
+dc vrail $rail_top $&rail_bottom -5m
+let deviation = abs(v(out) - v(out)[0])
+meas dc rail_limit_v find v(rail_source) when deviation=0.5m rise=1
+let mn_margin_fs_v = v(rail_source)[0] - rail_limit_v
+print rail_limit_v mn_margin_fs_v
 
 * PEDESTAL SINK AT CODE 0 AND ZERO CURRENT
+alter iload dc = 0
 alter vcode dc = 0
-dc iload 0 0.1 0.1
-let sink_vdsat = @n.xdut.xana.xcore.xpedsnk.nsg13_hv_nmos[vdss]
-let sink_vds = v(xdut.xana.mid)
-let sink_vds_v = sink_vds[0]
-let sink_margin_v = sink_vds[0] - sink_vdsat[0]
-print sink_vds_v sink_margin_v
+op
+let sink_vds_v = v(xdut.xana.mid)
+print sink_vds_v
 .endc
 .end

@@ -97,3 +97,38 @@ Transients stopped at fast edges
 - Fix: those benches run with ``trtol=1`` (7 by default). ``startup`` passed at tt with it,
   where the variants with other tolerances, a smaller maximum step or the trapezoidal method
   did not.
+
+Supply rejection at ss_cold
+---------------------------
+
+- Seen in ``psrr`` at ss_cold: 65.9 dB at DC, flat to 100 kHz, against 86 dB and more at
+  the other corners. The pedestal sink's current moved 0.146 uA per volt of VDD while its
+  source moved 0.032 uA/V.
+- Cause: the PMOS reference of the bias block is a stack of two diodes, and the cascode
+  diode sat in the VDD well, so its body effect added about 0.3 V. At ss and -20 C the stack
+  took 2.3 V of the 3.0 V supply, which left the NMOS cascode feeding the stack 18 mV and
+  put it in triode. Every PMOS output of the bias block then followed VDD by 5%/V.
+- Fix: the PMOS cascodes of the bias block (the diode and its four copies) sit in wells
+  tied to their own sources. The NMOS cascode is saturated again and psrr_dc is 85 dB or
+  more at every corner and rail end (schematic runs of ``psrr``, codes 0, 16 and 31).
+
+Operating point lost in mismatch samples
+----------------------------------------
+
+- Seen in ``dc`` and ``trim``: 7 of 160 gain runs and 4 of 60 trim samples lost their
+  operating point at ff_cold and ss_hot, by every method ngspice has. Copies of a failing
+  ff_cold sample converged with the VDDD detector's FORCE tied low, with the controller
+  removed, with the reference selector removed, with the selector's legs no longer
+  blocking each other, or with its priority logic removed.
+- Cause: two structures that only luck settled. The three gate drivers of the reference
+  selector blocked each other through delayed copies of their gates, which is a latch
+  whenever two enables are partly active, as they are along gmin and source stepping. The
+  level shifters took FORCE inside their latches, so FORCE moving along those steps
+  flipped the latches part way.
+- Fix: the selector's non-overlap is feed-forward. Each gate opens about 4 ns after its
+  enable and closes at once, and the priority logic keeps the enables one-hot. The level
+  shifters' latches always follow IN, and FORCE acts on their output gates. With these
+  changes the failing samples converged in some runs and not in others, so the benches also
+  take starting values from benches/nodeset.spice, written by scripts/nodeset.py from the
+  operating point of the dc bench at tt. With them every ff_cold sample that had failed
+  converged by Newton alone in about 5 s.

@@ -22,17 +22,17 @@ xmc5 pcas IBIAS nd5 VSS sg13_hv_nmos w=5u l=1u ng=10 as=1.1p ad=0.95p ps=10.4u p
 * PMOS REFERENCE
 * Bottom devices are 2u x 4u fingers at 0.5 uA each, cascodes 1u x 1u fingers.
 xmp0 pref pref VDD VDD sg13_hv_pmos w=20u l=4u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u       ; 5 uA, long for matching
-xmcp0 pcas pcas pref VDD sg13_hv_pmos w=10u l=1u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u       ; cascode bias
+xmcp0 pcas pcas pref pref sg13_hv_pmos w=10u l=1u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u       ; cascode bias
 
 * PMOS SOURCES
 xmp1 pd1 pref VDD VDD sg13_hv_pmos w=20u l=4u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u          ; 5 uA to the OTA
-xmq1 IREFN_OTA pcas pd1 VDD sg13_hv_pmos w=10u l=1u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u
+xmq1 IREFN_OTA pcas pd1 pd1 sg13_hv_pmos w=10u l=1u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u
 xmp2 pd2 pref VDD VDD sg13_hv_pmos w=12u l=4u ng=6 as=2.88p ad=2.28p ps=18.9u pd=14.3u         ; 3 uA pedestal sink
-xmq2 IREFN_PED pcas pd2 VDD sg13_hv_pmos w=6u l=1u ng=6 as=1.44p ad=1.14p ps=10.9u pd=8.28u
+xmq2 IREFN_PED pcas pd2 pd2 sg13_hv_pmos w=6u l=1u ng=6 as=1.44p ad=1.14p ps=10.9u pd=8.28u
 xmp3 pd3 pref VDD VDD sg13_hv_pmos w=20u l=4u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u          ; 5 uA to the buffer
-xmq3 IREFN_BUF pcas pd3 VDD sg13_hv_pmos w=10u l=1u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u
+xmq3 IREFN_BUF pcas pd3 pd3 sg13_hv_pmos w=10u l=1u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u
 xmp4 pd4 pref VDD VDD sg13_hv_pmos w=8u l=4u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u          ; 2 uA to the trim DAC
-xmq4 IREFN_DAC pcas pd4 VDD sg13_hv_pmos w=4u l=1u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
+xmq4 IREFN_DAC pcas pd4 pd4 sg13_hv_pmos w=4u l=1u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
 
 * TEST SINK
 * No cascode here: T sits near 1.0 V at the low rail, under a cascode's compliance. The current is

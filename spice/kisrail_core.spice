@@ -8,12 +8,8 @@ xota VDD VSS A REFIN G IREFP_OTA IREFN_OTA kisrail_ota
 * PASS DEVICE
 xmn A G MID VSS sg13_hv_nmos w=48u l=1u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u    ; Vdsat under 0.2 V at 28 uA, ss 110 C; inner drains on A
 
-* LOOP COMPENSATION AND WIRE LOADS
+* LOOP COMPENSATION
 xccomp G VSS cap_cmim w=18u l=18u                 ; 0.49 pF, crossover 3.5 to 6 MHz at tt
-xwirea A VSS cparasitic c=10f                     ; wire estimate
-xwireref REFIN VSS cparasitic c=10f               ; wire estimate
-xwireg G VSS cparasitic c=10f                     ; wire estimate
-xwiremid MID VSS cparasitic c=10f                 ; wire estimate
 
 * RESISTOR ARRAY
 * Each resistor is a string of 1 kOhm rppd units, so the ratios track. Dummies end every row.
@@ -33,6 +29,8 @@ xrout2 rout1 rout2 VSS rppd w=2u l=7.5u     ; unit
 xrout3 rout2 rout3 VSS rppd w=2u l=7.5u     ; unit
 xrout4 rout3 rout4 VSS rppd w=2u l=7.5u     ; unit
 xrout5 rout4 rout5 VSS rppd w=2u l=7.5u     ; unit
+xdummy7 VSS VSS VSS rppd w=2u l=7.5u        ; dummy, row end
+xdummy8 VSS VSS VSS rppd w=2u l=7.5u        ; dummy, row end
 xrout6 rout5 rout6 VSS rppd w=2u l=7.5u     ; unit
 xrout7 rout6 rout7 VSS rppd w=2u l=7.5u     ; unit
 xrout8 rout7 rout8 VSS rppd w=2u l=7.5u     ; unit
@@ -46,12 +44,28 @@ xrtest2 rtest1 rtest2 INP rppd w=2u l=7.5u  ; unit
 xrtest3 rtest2 rtest3 INP rppd w=2u l=7.5u  ; unit
 xrtest4 rtest3 rtest4 INP rppd w=2u l=7.5u  ; unit
 xrtest5 rtest4 rtest5 INP rppd w=2u l=7.5u  ; unit
+xdummy9 INP INP INP rppd w=2u l=7.5u        ; dummy, row end
+xdummy10 INP INP INP rppd w=2u l=7.5u       ; dummy, row end
 xrtest6 rtest5 rtest6 INP rppd w=2u l=7.5u  ; unit
 xrtest7 rtest6 rtest7 INP rppd w=2u l=7.5u  ; unit
 xrtest8 rtest7 rtest8 INP rppd w=2u l=7.5u  ; unit
 xrtest9 rtest8 rtest9 INP rppd w=2u l=7.5u  ; unit
 xrtest10 rtest9 T INP rppd w=2u l=7.5u      ; unit
 xdummy6 INP INP INP rppd w=2u l=7.5u        ; dummy, row end
+xdummy11 INP INP INP rppd w=2u l=7.5u       ; dummy row, lower well edge
+xdummy12 INP INP INP rppd w=2u l=7.5u       ; dummy row, lower well edge
+xdummy13 INP INP INP rppd w=2u l=7.5u       ; dummy row, lower well edge
+xdummy14 INP INP INP rppd w=2u l=7.5u       ; dummy row, lower well edge
+xdummy15 INP INP INP rppd w=2u l=7.5u       ; dummy row, lower well edge
+xdummy16 INP INP INP rppd w=2u l=7.5u       ; dummy row, lower well edge
+xdummy17 INP INP INP rppd w=2u l=7.5u       ; dummy row, lower well edge
+xdummy18 INP INP INP rppd w=2u l=7.5u       ; dummy row, upper well edge
+xdummy19 INP INP INP rppd w=2u l=7.5u       ; dummy row, upper well edge
+xdummy20 INP INP INP rppd w=2u l=7.5u       ; dummy row, upper well edge
+xdummy21 INP INP INP rppd w=2u l=7.5u       ; dummy row, upper well edge
+xdummy22 INP INP INP rppd w=2u l=7.5u       ; dummy row, upper well edge
+xdummy23 INP INP INP rppd w=2u l=7.5u       ; dummy row, upper well edge
+xdummy24 INP INP INP rppd w=2u l=7.5u       ; dummy row, upper well edge
 
 * PEDESTAL SOURCE
 * The reference current drops 0.27 to 0.6 V across xpedrp, which biases the cascode gates below the mirror gate.

@@ -28,6 +28,10 @@ xtailc tail vp2 tailmid VDD sg13_hv_pmos w=64u l=1u ng=8 as=14.56p ad=12.16p ps=
 * The wells sit at VDD so that the gate capacitance does not follow the tail.
 xinp foldp PLUS tail VDD sg13_hv_pmos w=144u l=1.4u ng=16 as=30.06p ad=27.36p ps=168.68u pd=150.08u  ; 200 um2 for offset, weak inversion, L past the dL spread
 xinm foldm MINUS tail VDD sg13_hv_pmos w=144u l=1.4u ng=16 as=30.06p ad=27.36p ps=168.68u pd=150.08u ; matches xinp
+xpairdummy1 VDD VDD VDD VDD sg13_hv_pmos w=9u l=1.4u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u  ; dummy finger, pair row end
+xpairdummy2 VDD VDD VDD VDD sg13_hv_pmos w=9u l=1.4u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u  ; dummy finger, pair row end
+xpairdummy3 VDD VDD VDD VDD sg13_hv_pmos w=9u l=1.4u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u  ; dummy finger, pair row end
+xpairdummy4 VDD VDD VDD VDD sg13_hv_pmos w=9u l=1.4u ng=1 as=3.06p ad=3.06p ps=18.68u pd=18.68u  ; dummy finger, pair row end
 
 * FOLDING SINKS
 xsinkp foldp IREFN VSS VSS sg13_hv_nmos w=27u l=13.5u ng=6 as=6.48p ad=5.13p ps=38.88u pd=29.28u       ; 3 units, 15 uA

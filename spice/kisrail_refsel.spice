@@ -2,9 +2,7 @@
 
 * SELECT PRIORITY
 * Sense wins over short and short over inject, so a pattern with several selects set (all
-* set at once from all off) closes only one switch. Blocking is taken from the true selects
-* and enabling from the complements, because a level shifter output rises fast and falls slow,
-* so the block always arrives before the enable.
+* set at once from all off) closes only one switch.
 xshortn1 short_en SHORTB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u                ; logic only, one gate load
 xshortn2 short_en SENSE VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u                 ; as xshortn1
 xshortp1 short_mid SENSE VDD VDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u                  ; stacked pair, 2x
@@ -21,9 +19,9 @@ xinjectbn inject_en_b inject_en VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=
 xinjectbp inject_en_b inject_en VDD VDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u           ; 2x n for hole mobility
 
 * GATE DRIVERS
-xlegsense VDD VSS SENSEB hold_short hold_inject gate_sense gate_sense_b hold_sense kisrail_refsel_leg
-xlegshort VDD VSS short_en_b hold_sense hold_inject gate_short gate_short_b hold_short kisrail_refsel_leg
-xleginject VDD VSS inject_en_b hold_sense hold_short gate_inject gate_inject_b hold_inject kisrail_refsel_leg
+xlegsense VDD VSS SENSEB gate_sense gate_sense_b kisrail_refsel_leg
+xlegshort VDD VSS short_en_b gate_short gate_short_b kisrail_refsel_leg
+xleginject VDD VSS inject_en_b gate_inject gate_inject_b kisrail_refsel_leg
 
 * PASS SWITCHES
 * Drains (the smaller inner diffusions) face REFSW to keep its capacitance down.
@@ -39,27 +37,27 @@ xdumshort REFSW gate_short_b REFSW VSS sg13_hv_nmos w=2u l=0.45u ng=2 as=0.68p a
 xduminject REFSW gate_inject_b REFSW VSS sg13_hv_nmos w=2u l=0.45u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; as xdumsense
 .ends kisrail_refsel
 
-.subckt kisrail_refsel_leg VDD VSS ENABLE_B BLOCK1 BLOCK2 GATE GATE_B HOLD
+.subckt kisrail_refsel_leg VDD VSS ENABLE_B GATE GATE_B
+
+* RISING EDGE DELAY
+* A gate opens at once but closes only about 4 ns after its enable, through an rhigh and MIM
+* RC, so two switches never conduct together on a mode change. The delay is feed-forward.
+* The legs once blocked each other through delayed copies of their gates, and that loop was
+* a latch that the DC solver could not settle in some mismatch samples.
+xslowp slow_top ENABLE_B VDD VDD sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; small next to the resistor
+xslowr slow_top slow VSS rhigh w=0.5u l=34u                                                                ; about 100 kOhm
+xslown slow ENABLE_B VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u                  ; empties the cap in about 0.3 ns
+xslowc slow VSS cap_cmim w=6u l=6u                                                                         ; 54 fF, RC about 5.5 ns
+xwaitn wait slow VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u                      ; one NOR input only
+xwaitp wait slow VDD VDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u                        ; 2x n for hole mobility
 
 * GATE DRIVER
-xnorp1 nor_mid1 ENABLE_B VDD VDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u             ; three high stack into about 30 fF
-xnorp2 nor_mid2 BLOCK1 nor_mid1 VDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u                ; as xnorp1
-xnorp3 GATE BLOCK2 nor_mid2 VDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u                   ; as xnorp1
-xnorn1 GATE ENABLE_B VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u                    ; parallel, switch off in a few 100 ps
-xnorn2 GATE BLOCK1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u                      ; as xnorn1
-xnorn3 GATE BLOCK2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u                      ; as xnorn1
+xnorp1 nor_mid ENABLE_B VDD VDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u             ; stacked pair into about 30 fF
+xnorp2 GATE wait nor_mid VDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u                ; as xnorp1
+xnorn1 GATE ENABLE_B VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; parallel, switch off in a few 100 ps
+xnorn2 GATE wait VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u                  ; as xnorn1
 
 * DUMMY GATE
 xdummyn GATE_B GATE VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u              ; one gate delay behind GATE
 xdummyp GATE_B GATE VDD VDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u                       ; 2x n for hole mobility
-
-* FALLING EDGE HOLD
-* HOLD rises with GATE at once but falls about 5 ns after it, through an rhigh and MIM RC that
-* spreads far less over the corners than a starved inverter would.
-xslowp slow_top GATE VDD VDD sg13_hv_pmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u                    ; small next to the resistor
-xslowr slow_top slow VSS rhigh w=0.5u l=34u                                                                ; about 100 kOhm
-xslown slow GATE VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u                        ; empties the cap in about 0.3 ns
-xslowc slow VSS cap_cmim w=6u l=6u                                                                         ; 54 fF, RC about 5.5 ns
-xholdn HOLD slow VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u                        ; drives two NOR inputs
-xholdp HOLD slow VDD VDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u                          ; 2x n for hole mobility
 .ends kisrail_refsel_leg
