@@ -6,7 +6,7 @@ CORE_GDS := build/gds/kisrail_core.gds
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORE_CDL := build/lvs/kisrail_core.cdl
 
-.PHONY: all channel controller layout lvs-klayout test unit signoff clean
+.PHONY: all channel controller layout lvs-klayout nodeset crossings transitions test unit signoff clean
 
 all: channel
 
@@ -28,6 +28,18 @@ $(CORE_CDL): spice/kisrail_core.spice spice/kisrail_ota.spice spice/kisrail_core
 
 lvs-klayout: $(CORE_GDS) $(CORE_CDL)
 	python3 scripts/klayout_lvs.py $(CORE_GDS) $(CORE_CDL) kisrail_core build/lvs/klayout
+
+# Solver starting values, committed; rerun after a change that moves the operating point.
+nodeset: $(CONTROLLER) $(CORE_GDS)
+	python3 scripts/nodeset.py
+
+# Outside CI: each block's shortest bench at the crossings, recorded in build/crossings/
+crossings: $(CONTROLLER) $(CORE_GDS)
+	python3 scripts/crossings.py
+
+# Outside CI: every mode transition at 50 MHz and 1 MHz, at tt and ss_hot
+transitions: $(CONTROLLER) $(CORE_GDS)
+	signoff sim signoff/kisrail.toml transitions --corner tt,ss_hot --at chain=1,2 --samples 0 --out build/transitions
 
 channel: $(CONTROLLER) $(CORE_GDS)
 	signoff sim signoff/kisrail.toml channel --corner tt --samples 0

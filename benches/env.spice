@@ -7,6 +7,7 @@
 * The trim code is the source vcode here, set by .param trim or by alter.
 
 .param trim=16
+.param hot=0
 
 * RAIL AND SHUNT
 vrail rail_source 0 dc {vrail}

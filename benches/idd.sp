@@ -12,13 +12,13 @@ vtm1 tm1_drive 0 dc 0
 vtm0 tm0_drive 0 dc 0
 
 .options method=gear
-.tran 1n 2u
+.tran 1n 0.8u
 
 * Full-scale load, so the buffer drives its largest output current into the divider.
 .control
 run
-meas tran vdd_current avg i(vsupply) from=1u to=2u
-meas tran vddd_current avg i(vsupplyd) from=1u to=2u
+meas tran vdd_current avg i(vsupply) from=0.4u to=0.8u
+meas tran vddd_current avg i(vsupplyd) from=0.4u to=0.8u
 let idd_ua = -(vdd_current + vddd_current) * 1e6
 print idd_ua
 .endc

@@ -19,12 +19,14 @@ iprobe 0 xdut.xana.xcore.a dc 0 ac 1
 chold xdut.xana.xcore.g 0 1e-18
 
 * Code 16 at 0, 25 and 50 mV, then -3.75 and +3.75 mV (a part trimmed to either edge),
-* then both trim edges at 0 mV.
+* then both trim edges at 0 mV. The code is a parameter with a reset circuit, so the starting
+* values of the trim latches follow it.
 .control
 let margins = vector(7)
 let point = 0
 foreach code 16 0 31
-  alter vcode dc = $code
+  alterparam trim = $code
+  reset
   if $code = 16
     set loads = ( 0 2.5 5 -0.375 0.375 )
   else

@@ -55,8 +55,9 @@ let mn_margin_fs_v = v(rail_source)[0] - rail_limit_v
 print rail_limit_v mn_margin_fs_v
 
 * PEDESTAL SINK AT CODE 0 AND ZERO CURRENT
+alterparam trim = 0
+reset
 alter iload dc = 0
-alter vcode dc = 0
 op
 let sink_vds_v = v(xdut.xana.mid)
 print sink_vds_v

@@ -11,7 +11,8 @@ vrst rst_drive 0 dc 0
 vtm1 tm1_drive 0 dc 0
 vtm0 tm0_drive 0 dc 0
 
-* Each code is run twice, supply stimulus alone and then load stimulus alone.
+* Each code is run twice, supply stimulus alone and then load stimulus alone. The code is a
+* parameter with a reset circuit, so the starting values of the trim latches follow it.
 * Points of ac dec 1 1 1e6: index 0 is 1 Hz, index 6 is 1 MHz.
 .control
 let supply = vector(2)
@@ -19,7 +20,8 @@ let at_dc = vector(3)
 let at_1mhz = vector(3)
 let point = 0
 foreach code 16 0 31
-  alter vcode dc = $code
+  alterparam trim = $code
+  reset
   alter vps acmag = 1
   alter iload acmag = 0
   ac dec 1 1 1e6

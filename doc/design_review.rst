@@ -5,8 +5,10 @@ The plan was reviewed before any circuit was drawn, by reading it against the
 specification and the kit's model files. The findings below are hand estimates of
 the reviewers, each with the case that fails, what the design now does about it
 and the bench or run that covers it. A second reading of the plan added R2.1 and
-R2.2. Where the cover is not built yet, the row says so and the item stands in
-``signoff/pending``.
+R2.2. The landed first channel was then run whole and its netlists and waveforms
+read, which gave RV1 to RV5, and the plan's layout section was read once more, which
+gave DR14 to DR16. Where the cover is not built yet, the row says so and the item
+stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -40,15 +42,17 @@ R2.2. Where the cover is not built yet, the row says so and the item stands in
      - blocks startup near the edge
      - Pedestal of 3 uA, so MN keeps at least 1.1 uA.
      - ``loop`` and ``startup`` at -3.75 mV and +3.75 mV (rows ``pm_edge`` and
-       ``startup_edge``). The test-mode case is pending, since a bench cannot
-       add an offset inside the OTA.
+       ``startup_edge``), and ``testedge``: both test modes with a bench current
+       into REFIN that puts -3.75 and +3.75 mV at the OTA's input, trimmed at the
+       edge code (rows ``short_edge`` and ``inject_edge``).
    * - DR4
      - sf at -20 C, VDD 3.6 V and VDDD 1.08 V. The level shifter's input NMOS
        must beat PMOS pull-ups driven by the full VDD.
      - blocks test modes and trim
      - Level shifter sized for that crossing.
-     - Block bench of the level shifter at the crossing, outside CI; the
-       project's crossing run is pending.
+     - ``make crossings`` (recorded in ``doc/crossings.rst``): every short
+       bench met its rows at the sf crossing. ``transitions`` there stops with
+       a timestep too small, which is listed as open.
    * - DR5
      - VDD and rail up with VDDD at 0 V. The nine level shifters keep random
        states, so REFIN can float and OUT rise towards VDD.
@@ -64,8 +68,10 @@ R2.2. Where the cover is not built yet, the row says so and the item stands in
      - Non-overlap made at VDD from the level-shifter outputs, dummy switches
        (a quarter of the switch width, since half-size ones held +17 mV on
        REFIN), a 2-cycle logic break, reset through the same path.
-     - Pending: the bench through every transition and a reset in each mode
-       with the rail stimulus on is not built yet.
+     - ``transitions``: every transition and a reset in each mode with a 10 mV
+       rail sine, V(REFIN) and V(G) in the breaks printed, OUT back within
+       0.5 mV within 2 us (row ``recovery``, 50 MHz at tt in CI; 50 MHz and
+       1 MHz at tt and ss_hot by ``make transitions``).
    * - DR7
      - At ss_hot with both rejections exactly at their rows, half an LSB plus
        the supply and rail sweeps exceed 500 uV before any drift.
@@ -80,7 +86,9 @@ R2.2. Where the cover is not built yet, the row says so and the item stands in
      - costs margin
      - Node A budgeted at 0.5 pF, and every row run on the extracted core once
        it is drawn.
-     - Pending: the core is not drawn yet.
+     - Every row of the models configuration runs on the extracted core, and
+       ``core`` holds node A to 0.8 pF on the core alone. The one-off sweep of
+       added capacitance at A was not run.
    * - DR9
      - Counting runs gives about 22 minutes of benches on 8 cores before the
        build and faults.
@@ -102,8 +110,9 @@ R2.2. Where the cover is not built yet, the row says so and the item stands in
      - blocks psrr_dc at the code ends
      - Every source into A or MID cascoded, each mirror's reference at its
        outputs' drain voltage.
-     - ``psrr`` at codes 0, 16 and 31 and the trim sweep. The MID current
-       balance from the operating point is pending.
+     - ``psrr`` at codes 0, 16 and 31 and the trim sweep. ``ota`` prints the
+       MID balance at zero current and code 16 at every corner: the DAC's source
+       and sink currents and the offset current in Rout.
    * - DR12
      - With the loop closed, the admittance of node A is dominated by the loop
        and reads about -300 pF.
@@ -127,12 +136,84 @@ R2.2. Where the cover is not built yet, the row says so and the item stands in
        absent and for about 1 us after it returns, and forces sense mode
        until then.
      - ``vddd``: short mode before the dip, TM 00, CLK stopped and RST_N high
-       through the return. Presetting the flip-flops to each wrong mode is
-       pending.
+       through the return. ``preset``: the flip-flops preset to short, to
+       inject with inj_en and to a break (row ``preset_return``).
    * - R2.2
      - A clock burst that ends too early after a TM change leaves every switch
        open and REFIN floating.
      - costs the function after a mode change
      - The pin table in the README states that CLK must give at least 6 rising
        edges after the last TM change.
-     - ``testmode`` gives exactly 6 edges after each change.
+     - ``transitions`` gives exactly 6 edges after each TM change.
+   * - DR14
+     - Once the core is drawn, signoff simulates its flat extraction with
+       renumbered devices, so reads of device figures such as Vdsat inside the
+       core void every run, and a layout fault on A would void runs instead of
+       failing a figure.
+     - blocks ota_gain and mn_headroom
+     - Benches read node voltages of the core only. A, REFIN, G and the OTA's
+       tail carry text labels in the layout's top cell. ``mn_headroom`` is now
+       the rail drop at full scale before OUT moves 0.5 mV.
+     - ``ota`` and ``cin`` on the extracted core. ``signoff extract`` gives the
+       core's 11 ports and the inner nets a, refin, g and xota_tail.
+   * - DR15
+     - The kit's KLayout LVS deck reads M, R and C lines only, so a schematic of
+       subcircuit calls reads as an empty circuit.
+     - blocks the KLayout LVS target
+     - ``scripts/core_cdl.py`` writes a CDL copy of the core into build/, with
+       resistor bodies kept, the drawn dummies of the schematic and the ties
+       of ``spice/kisrail_core.ties``.
+     - ``make lvs-klayout`` in CI.
+   * - DR16
+     - Equal capacitance on A and REFIN cannot be drawn, and padding REFIN to
+       equal A leaves Rsw C_REFIN, about the whole DR1 budget.
+     - costs margin on cmrr_1mhz
+     - The target is Rin C_A = (Rref + Rsw) C_REFIN. REFIN gets no added
+       capacitance.
+     - ``core`` prints C_A, C_REFIN and both time constants, extracted, at
+       every corner.
+   * - RV1
+     - The operating point failed by every method in 7 of 160 gain runs and 4
+       of 60 trim samples (ff_cold, ss_hot), and at the crossing sf, -20 C,
+       VDD 3.6 V, VDDD 1.08 V, rail 1.0 V.
+     - blocks gain and offset
+     - The selector's gate drivers no longer block each other (a latch along
+       the solver's steps), and FORCE acts on the level shifters' output gates
+       instead of inside their latches. On top, the benches take starting
+       values from ``benches/nodeset.spice``, written by ``scripts/nodeset.py``
+       from converged operating points at tt and ff_cold.
+     - ``gain`` over all 160 runs and ``offset`` over all 60 samples, and the
+       crossings of ``make crossings``.
+   * - RV2
+     - At ss_cold the pedestal sink's current moved 0.146 uA per volt of VDD,
+       so psrr_dc was 65.9 dB, flat to 100 kHz.
+     - costs the 80 dB budget of DR7
+     - The bias block's PMOS cascodes sit in wells tied to their sources, so
+       the diode stack leaves the NMOS cascode saturated at 3.0 V and -20 C.
+     - ``psrr`` with the row ``psrr_dc_budget`` (75 dB) at every corner, rail
+       end and code 0, 16 and 31, and the MID balance printed by ``ota``.
+   * - RV3
+     - Noise 21.84 uVrms at tt against the 20 uVrms stretch row.
+     - stretch
+     - Not changed. The OTA's input pair and folding sinks and the buffer's
+       sinks, loads and lower feedback resistors dominate, and each remedy costs
+       node A's capacitance, the buffer's VREF current or a redesign of the
+       buffer.
+     - ``noise`` (stretch row).
+   * - RV4
+     - The whole run took about 177 CPU-minutes before the drawn core.
+     - blocks landing on a 2-core machine
+     - Starting values for the operating point, one trim search process with a
+       reset circuit for each code, shorter transient windows.
+     - The bench-time table of the README, with the CPU-minutes of the whole
+       ``.ci/run``.
+   * - RV5
+     - OUT reached 1.59 V at full scale at the end of the VDD ramp. Run again
+       with the present detector it reached 1.95 to 2.74 V at every corner,
+       from the OTA's PMOS reference line collapsing while VDD rises.
+     - stresses the ADC input
+     - A start-up hold in the bias block ties MID to VREF until that line has
+       been up for about 1.3 us and releases it slowly. The repair inside the
+       OTA is left for a later layout pass and is listed.
+     - ``startup`` prints the highest OUT (row ``startup_peak``, 1.4 V, every
+       corner).

@@ -132,3 +132,41 @@ Operating point lost in mismatch samples
   take starting values from benches/nodeset.spice, written by scripts/nodeset.py from the
   operating point of the dc bench at tt. With them every ff_cold sample that had failed
   converged by Newton alone in about 5 s.
+
+OUT overshoot at start-up
+-------------------------
+
+- Seen in ``startup`` once it printed the highest OUT: 1.95 to 2.74 V over the four corners,
+  at zero and at full-scale current, about 0.1 to 0.3 us after the end of the VDD ramp. The
+  crossings showed 2.0 to 2.46 V.
+- Cause: the OTA's PMOS reference line IREFP_OTA sat at about 0.02 V through the ramp. Its
+  cascode is gated by vp2, which stays near VDD until the bias block's PMOS side delivers
+  IREFN_OTA at about 2.5 V of VDD, while the NMOS sink on IREFP_OTA is on much earlier. When
+  the bias arrived, G ran to about 1.7 V, MN carried about 45 uA, MID reached 0.77 V and the
+  buffer took OUT above 2 V. The trim DAC, blamed before, moves MID by at most 39 mV.
+- Fix, in the bias block so that the drawn core is unchanged: a hold that watches IREFP_OTA
+  and ties MID to VREF until the line has been up for about 1.3 us, then lets it go through
+  a gate RC of about 1.3 us. The hold depends on VDD alone. Attempts, all at the startup
+  bench's 1 us ramp:
+
+  1. OUT clamped to VSS: OUT stayed low during the hold, but the buffer left saturation
+     with an overshoot to 1.64 V at full scale (tt).
+  2. MID tied to VREF with an abrupt release: 1.34 to 1.44 V, over the bound at ss_cold
+     (1.441 V) from the step at the release.
+  3. The same clamp with a symmetric RC on its gate: the clamp was still weak when the bias
+     arrived, 2.08 V at ss_cold.
+  4. A gate filled at once and emptied through the RC: 1.30 V at ss_cold full scale, equal
+     to the settled value, and 1.02 V at zero current from the buffer's own start.
+
+  The right repair is a PMOS reference inside the OTA that cannot collapse (stacked diodes,
+  as in the bias block), which changes the drawn core and is left for a later layout pass.
+
+Transient stops at quiet logic edges
+------------------------------------
+
+- Seen in ``transitions`` at 1 MHz (tt) and at the sf crossing: "timestep too small" 0.3 to
+  0.4 ns into a 1 ns TM or clock edge that follows a quiet stretch, named at node rail.
+- Cause: not found. An abstol of 1 nA, maxord=1, looser tolerances, no rail sine, staggered
+  pins and 1 Ohm rail resistors in place of the milliohm ones each failed the same way.
+- Fix: ``trtol=1`` with a maximum step of 2 ns in the 1 MHz chain, which passed at tt and
+  ss_hot. The sf crossing still stops and is listed as open.

@@ -18,6 +18,7 @@ TEMPERATURES = (-20.0, 27.0, 110.0)
 SUPPLY_SWEEP = (3.0, 3.6, 0.3)
 RAIL_SWEEP = (1.0, 1.32, 0.04)
 AGREEMENT_UV = 2.0     # the trimmed point, run twice, must agree this closely
+HOT = 60.0             # C, above which the decks take the hot starting values
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no convergence|"
                    r"iteration limit reached", re.I | re.M)
 
@@ -126,12 +127,14 @@ def condition_offsets(columns, temp):
 
 # DECKS
 
-def deck(title, control):
-    """Both runs share every circuit line, so they draw the same mismatch."""
+def deck(title, code, control, hot=False):
+    """Both runs share every circuit line, so they draw the same mismatch. The code is a parameter,
+    because the starting values of the trim latches follow it."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     cells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     return "\n".join([
         title, f".include {header}", f".include {netlist}", f".include {cells}", f".include {ROOT}/benches/env.spice",
+        f".param trim={code}", f".param hot={int(hot)}",
         "vcm rail_stim rail_source dc 0", "vps vdd_stim vdd_source dc 0", "vpsd vddd_stim vddd_source dc 0",
         "iload shunt_lo 0 dc 0", "vclk clk_drive 0 dc 0", "vrst rst_drive 0 dc 0", "vtm1 tm1_drive 0 dc 0",
         "vtm0 tm0_drive 0 dc 0", ".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end", ""])
@@ -170,10 +173,17 @@ def candidates(code):
 
 
 def measure_codes(folder, name, codes):
-    """One operating point for each code; every code costs a fresh one, since each flips shifters."""
-    control = trim_point_lines() + [f"dc vcode {codes[0]} {codes[-1]} 1", f"wrdata {name}.txt v(code) v(out)"]
-    simulate(name, deck("Kisrail trim search", control), folder)
-    return code_offsets(read_columns(folder / f"{name}.txt", ["v(code)", "v(out)"]), codes)
+    """One operating point for each code, each from a reset circuit so its starting values follow the code."""
+    control = []
+    for index, code in enumerate(codes):
+        if index:
+            control += [f"alterparam trim = {code}", "reset"]
+        control += [*trim_point_lines(), "op", f"wrdata {name}_{code}.txt v(code) v(out)"]
+    simulate(name, deck("Kisrail trim search", codes[0], control, TRIM_POINT["temp"] > HOT), folder)
+    offsets = {}
+    for code in codes:
+        offsets.update(code_offsets(read_columns(folder / f"{name}_{code}.txt", ["v(code)", "v(out)"]), [code]))
+    return offsets
 
 
 def search(folder):
@@ -184,12 +194,16 @@ def search(folder):
 
 
 def sweep(folder, code):
-    control = [f"alter vcode dc = {code}"]
-    for temp in TEMPERATURES:
+    """Each temperature starts from the hints that suit it, through a reset circuit."""
+    control = []
+    for index, temp in enumerate(TEMPERATURES):
+        if index:
+            control += [f"alterparam hot = {int(temp > HOT)}", "reset"]
         control += [f"option temp = {temp:g}",
                     "dc vrail {:g} {:g} {:g} vsupply {:g} {:g} {:g}".format(*RAIL_SWEEP, *SUPPLY_SWEEP),
                     f"wrdata {temperature_name(temp)} v(vdd_source) v(rail_source) v(out)"]
-    simulate("sweep", deck("Kisrail trimmed offset over supply, rail and temperature", control), folder)
+    simulate("sweep", deck("Kisrail trimmed offset over supply, rail and temperature", code, control,
+                           TEMPERATURES[0] > HOT), folder)
     table = {}
     for temp in TEMPERATURES:
         columns = read_columns(folder / temperature_name(temp), ["v(vdd_source)", "v(rail_source)", "v(out)"])

@@ -7,7 +7,7 @@ xdac VDD VSS MID dac0 dac0b dac1 dac1b dac2 dac2b dac3 dac3b dac4 dac4b irefp_da
 xrefsel VDD VSS INP INN T REFSW sense senseb short shortb inject injectb kisrail_refsel
 
 * BIAS
-xbias VDD VSS IBIAS inj_on inj_onb T irefp_ota irefp_ped irefp_buf irefp_dac irefn_ota irefn_ped irefn_buf irefn_dac kisrail_bias
+xbias VDD VSS IBIAS inj_on inj_onb T MID VREF irefp_ota irefp_ped irefp_buf irefp_dac irefn_ota irefn_ped irefn_buf irefn_dac kisrail_bias
 
 * VDDD DETECTOR
 xpok VDD VDDD VSS force POR_N kisrail_pok

@@ -30,8 +30,10 @@ xswshort REFSW gate_short INP VSS sg13_hv_nmos w=8u l=0.45u ng=4 as=2.12p ad=1.5
 xswinject REFSW gate_inject T VSS sg13_hv_nmos w=8u l=0.45u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u     ; as xswshort
 
 * CHARGE INJECTION DUMMIES
-* The rail side is low impedance, so most of a switch's channel charge returns to the rail.
-* Half-size dummies held about +17 mV on REFIN at tt (-20 mV with none), so they are a quarter size.
+* The far side of the sense and short switches is the rail, a low impedance, so most of their
+* channel charge returns to it. Half-size dummies held about +17 mV on REFIN at tt (-20 mV with
+* none), so they are a quarter size. The inject switch's far side is T, behind Rtest, and REFIN
+* was seen to step by about -31 mV when it opens; the loop recovers well inside the break.
 xdumsense REFSW gate_sense_b REFSW VSS sg13_hv_nmos w=2u l=0.45u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u   ; quarter of the switch width
 xdumshort REFSW gate_short_b REFSW VSS sg13_hv_nmos w=2u l=0.45u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u   ; as xdumsense
 xduminject REFSW gate_inject_b REFSW VSS sg13_hv_nmos w=2u l=0.45u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; as xdumsense

@@ -70,6 +70,25 @@ and pedestal sink headroom (ota bench) were printed at each corner by
 and its cascode 0.23 V at ss_cold with a 1.32 V rail, and the pedestal sink keeps 0.13 V at
 ss_hot with MID at 0.277 V (code 0, zero current).
 
+## Drawn core
+
+The core (the OTA, MN, the compensation capacitor, the rppd array of Rin, Rref, Rout and
+Rtest with its dummies, and the pedestal source and sink) is drawn by scripts/layout_core.py
+with the kit's PCells, each wire typed out. It measures 146.2 um by 178.0 um. The seven rows
+of the resistor array are Rout, a dummy row, Rtest, Rin and Rref interleaved A B B A, Rtest,
+a dummy row and Rout, so Rout/Rin sees no first-order gradient, and the five middle rows sit
+over one n-well tied to INP. The input pair is a common-centroid quad with dummy fingers at
+both ends, and the OTA sits in a ring of substrate ties. A, REFIN, G and the OTA's tail carry
+text labels in the top cell, and every row of the channel runs on the capacitance-only
+extraction of this layout.
+
+![kisrail_core](scripts/layout_core.png)
+
+The kit's KLayout LVS deck reads device lines only, so scripts/core_cdl.py writes a CDL copy
+of the core's schematic into build/. The deck also extracts every substrate and well tie as a
+device, and the schematic has none, so the ties are listed by hand in spice/kisrail_core.ties.
+That list must follow any change of the ties in the layout script.
+
 ## Pins
 
 | Pin | Direction | Domain | Function |
@@ -100,31 +119,40 @@ Two commands serve a fresh machine with the tools below:
 
 ```
 make          # simulates the whole channel at typical and prints its figures
-make test     # builds everything, runs the unit tests, then signoff run on signoff/*.toml
+make test     # builds everything, runs the unit tests and KLayout LVS, then signoff run on signoff/*.toml
 ```
 
 `make` builds the controller netlist from rtl/kisrail_ctrl.sv with Yosys (read_slang) into
-IHP SG13G2 standard cells and runs the channel bench. `make test` is what CI calls through
-.ci/run.
+IHP SG13G2 standard cells, draws the core and runs the channel bench. `make test` is what CI
+calls through .ci/run.
 
-The project needs `signoff`, the sign-off command of this workplace, with ngspice, Yosys and
-the IHP SG13G2 PDK under $PDK_ROOT. Only a run that ends in SIGNOFF PASS is signed off. A run
-that ends in SIGNOFF OPEN has met every row except those in signoff/pending.
+| Target | What it does |
+|---|---|
+| `make layout` | draws the core with scripts/layout_core.py into build/gds/kisrail_core.gds |
+| `make lvs-klayout` | the kit's own KLayout LVS deck on the drawn core, against a CDL copy of its schematic |
+| `make nodeset` | rewrites benches/nodeset.spice, the solver's starting values, after a change that moves the operating point |
+| `make crossings` | each block's shortest bench at the crossings, outside CI (doc/crossings.rst) |
+| `make transitions` | every mode transition at 50 MHz and 1 MHz, at tt and ss_hot, outside CI |
 
-From PyPI the project takes numpy (the trim bench) and pytest (the unit tests). Every package
-that was asked for was served. Nothing imports scipy yet, so it is not installed.
+The project needs `signoff`, the sign-off command of this workplace, with ngspice, Yosys,
+KLayout, Magic, Netgen and the IHP SG13G2 PDK under $PDK_ROOT. Only a run that ends in
+SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has met every row except those in
+signoff/pending.
+
+From PyPI the project takes numpy (the trim bench and the crossings script) and pytest (the
+unit tests). Every package that was asked for was served.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit per block, kisrail_ana (analog top) and kisrail (IP top) |
+| spice/ | one hand-written subcircuit per block, kisrail_ana (analog top), kisrail (IP top) and the core's tie list for KLayout LVS |
 | rtl/kisrail_ctrl.sv | the mode controller |
-| scripts/ | controller synthesis, the netlist writer for the kit cells, the trim search |
+| scripts/ | controller synthesis, the netlist writer for the kit cells, the trim search, the core's layout, its CDL writer, KLayout LVS, the own layout-rule script, the crossings and the solver's starting values |
 | benches/ | ngspice decks, one per bench, sharing the sources of benches/env.spice |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests of the measurement code and the planted faults |
-| doc/ | the design review table and the notes on design failures |
+| signoff/ | the sign-off configurations (channel and drawn core), the locked limits and the pending list |
+| tests/ | unit tests of the measurement code, their cases and the planted faults |
+| doc/ | the design review table, the notes on design failures, the crossings and the layout-rule notes |
 
 ## Bench times
 
