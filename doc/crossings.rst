@@ -189,6 +189,26 @@ VDDD is absent, when the channel must keep sensing (row ``vddd_absent``). We pro
 Neither proposal has been simulated in the circuit. A row bounding ``startup.out_peak_v`` at
 1.4 V would hold the result.
 
+Start-up after the hold
+-----------------------
+
+The bias block has since gained a start-up hold that ties MID to VREF until the OTA's PMOS
+reference line has been up for about 1.3 us (see the design failure notes). ``startup`` was run
+again at every crossing on 2026-12-25 at 20:21 UTC with
+``python3 scripts/crossings.py --bench startup --jobs 2 --out build/me/cross_startup``, core
+extracted and the other blocks as schematics, 16.8 CPU-minutes:
+
+=======  ============  ===========  ====  ======  =======  ======  ==========  ===========  ======
+Bench    Row           Limit        Unit  ff_hot  sf_cold  fs_hot  ss_hot_bcs  ff_cold_wcs  Result
+=======  ============  ===========  ====  ======  =======  ======  ==========  ===========  ======
+startup  startup       at most 10   us    2.8478  4.0124   3.2958  3.6546      5.3511       pass
+startup  startup_edge  at most 10   us    2.8949  4.0122   3.3841  3.684       5.3686       pass
+startup  startup_peak  at most 1.4  V     1.3204  1.3014   1.3065  1.3528      1.3014       pass
+=======  ============  ===========  ====  ======  =======  ======  ==========  ===========  ======
+
+The other benches of the table above were not run again after the hold, which acts only while
+VDD rises.
+
 Level-shifter edges
 -------------------
 
