@@ -30,45 +30,68 @@ load side (sense), its supply side (short) and the foot of an on-chip test resis
 
 ## Results
 
-Every figure below comes from the schematic: transistors with junction areas and estimated
-wire loads, and the controller as kit standard cells. They were read from one whole
-`signoff run signoff/kisrail.toml` over the four corners (tt, ss_cold, ss_hot, ff_cold), both
-rail ends where a row asks for them, and 20 mismatch samples for gain and offset. The run of
-.ci/run on a clean clone gave the same table. The worst value is given with the corner where
-it fell. Nothing is drawn or extracted yet.
+The figures below come from one run of .ci/run on a clean clone of commit 2b88bce with an
+empty HOME (2026-12-25, 20:32 UTC), that is `signoff run` on both configurations. The core is
+simulated as the capacitance-only extraction of its drawn layout in every row, and the other
+blocks as schematics with junction areas and estimated wire loads, with the controller as kit
+standard cells. The corners are tt, ss_cold, ss_hot and ff_cold, both rail ends where a row
+asks for them, and 20 mismatch samples for gain and offset. The worst value is given with the
+corner where it fell. The run ended in SIGNOFF OPEN for the channel (the six rows of the
+model, the controller's bench and its flow have no bench yet) and SIGNOFF PASS for the drawn
+core.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| channel error, typical | 2 % | 0.144 % | tt | met |
-| channel error, every corner and rail end | 2 % | 0.303 % | ss_cold, rail 1.0 V | met |
-| gain with mismatch | 19.6 to 20.4 V/V | 19.869 to 20.126 V/V in 153 of 160 runs | ff_cold | open, 7 runs lose their operating point |
-| offset after trim, with mismatch | 500 uV | 233.5 uV in 56 of 60 samples | ss_hot | open, 4 samples lose an operating point |
-| offset before trim | reported | 1443.5 uV | ss_hot | reported from 56 samples |
+| channel error, typical | 2 % | 0.141 % | tt | met |
+| channel error, every corner and rail end | 2 % | 0.141 % | tt, rail 1.0 V | met |
+| gain with mismatch | 19.6 to 20.4 V/V | 19.910 to 20.113 V/V over 160 runs | ff_cold, rail 1.32 V | met |
+| offset after trim, with mismatch | 500 uV | 184.8 uV over 60 samples | ss_hot | met |
+| offset before trim | reported | 1587.6 uV | 60 samples | reported |
 | CMRR at DC | 70 dB | 117.3 dB | ff_cold, rail 1.0 V | met |
-| CMRR at 1 MHz | 40 dB | 56.5 dB | ss_hot, rail 1.32 V | met |
-| PSRR at DC | 60 dB | 65.9 dB | ss_cold, rail 1.32 V | met |
-| PSRR at 1 MHz | 30 dB | 43.3 dB | ss_hot, rail 1.32 V | met |
-| settling to 1%, 10% to 90% step | 1000 ns | 248 ns | ss_hot, rail 1.32 V | met |
-| phase margin, OTA loop | 55 deg | 73.2 deg | ff_cold | met |
+| CMRR at 1 MHz | 40 dB | 56.9 dB | ss_hot, rail 1.32 V | met |
+| PSRR at DC | 60 dB | 85.1 dB | ff_cold, rail 1.0 V | met |
+| PSRR at 1 MHz | 30 dB | 42.8 dB | ss_hot, rail 1.0 V | met |
+| settling to 1%, 10% to 90% step | 1000 ns | 252 ns | ss_hot, rail 1.0 V | met |
+| phase margin, OTA loop | 55 deg | 71.1 deg | ff_cold | met |
 | phase margin, buffer | 55 deg | 66.5 deg | ff_cold | met |
-| start-up | 10 us | 5.38 us | ss_cold | met |
-| node A capacitance at 1 MHz | 0.8 pF | 0.488 pF | ff_cold | met |
-| inject step error | 1 % | 0.111 % | ff_cold, rail 1.32 V | met |
-| short error, input-referred | 500 uV | 0.03 uV | ff_cold, rail 1.32 V | met |
-| supply current | 350 uA | 191.3 uA | tt | met |
-| input noise, 1 kHz to 1 MHz (stretch) | 20 uVrms | 21.84 uVrms | tt | missed |
-| OTA open-loop gain (own row) | 76 dB | 95.8 dB | ss_hot | met |
-| MN VDS - Vdsat at full scale (own row) | 0.1 V | 0.201 V | ss_hot | met |
-| phase margin at a trim edge (own row) | 55 deg | 79.0 deg | tt | met |
-| start-up at a trim edge (own row) | 10 us | 4.47 us | tt | met |
-| I(INP) + I(INN) with VDD off (own row) | 1 uA | 56 pA | tt | met |
-| error with VDDD absent and after it returns (own rows) | 2 % | 0.086 % | tt | met |
+| start-up | 10 us | 4.81 us | ss_cold | met |
+| node A capacitance at 1 MHz | 0.8 pF | 0.492 pF | ff_cold | met |
+| inject step error | 1 % | 0.115 % | ff_cold, rail 1.32 V | met |
+| short error, input-referred | 500 uV | 0.025 uV | ff_cold, rail 1.0 V | met |
+| supply current | 350 uA | 191.8 uA | tt | met |
+| input noise, 1 kHz to 1 MHz (stretch) | 20 uVrms | 21.81 uVrms | tt | missed |
+| OTA open-loop gain (own row) | 76 dB | 96.2 dB | ss_hot | met |
+| rail headroom at full scale (own row) | 0.1 V | 0.365 V | ss_hot | met |
+| PSRR at DC against the offset budget (own row) | 75 dB | 85.1 dB | ff_cold, rail 1.0 V | met |
+| phase margin at a trim edge (own row) | 55 deg | 75.2 deg | ff_cold | met |
+| start-up at a trim edge (own row) | 10 us | 4.85 us | ss_cold | met |
+| highest OUT during start-up (own row) | 1.4 V | 1.302 V | ss_hot | met |
+| I(INP) + I(INN) with VDD off (own row) | 1 uA | 122 pA | ff_cold | met |
+| error with VDDD absent and after it returns (own rows) | 2 % | 0.112 % | ss_cold | met |
+| error after VDDD returns, flip-flops preset (own row) | 2 % | 0.116 % | tt (tt, ss_hot) | met |
+| recovery after every mode transition and reset, 50 MHz (own row) | 2 us | 0.182 us | tt | met |
+| short error at a trim edge (own row) | 500 uV | 0.95 uV | tt (tt, ss_hot) | met |
+| inject step error at a trim edge (own row) | 1 % | 0.105 % | tt (tt, ss_hot) | met |
 
-The rows of the model, the controller's bench and its flow have no bench yet. The OTA tail
-and pedestal sink headroom (ota bench) were printed at each corner by
-`signoff sim signoff/kisrail.toml ota --corner CORNER --samples 0`: the tail keeps 0.17 V
-and its cascode 0.23 V at ss_cold with a 1.32 V rail, and the pedestal sink keeps 0.13 V at
-ss_hot with MID at 0.277 V (code 0, zero current).
+The rows inject and short hold each test mode by presetting the controller's registers with
+the clock stopped, and the transitions bench enters every mode through the clock and the
+break. Its row runs at 50 MHz and tt in CI, since each run takes about 8 CPU-minutes.
+
+The drawn core alone (configuration kisrail_core, extracted) has zero DRC errors, 86 devices
+and 11 ports matching in LVS, 1119 fF of wiring, and the own rule script finds no LU.b or
+wide-metal spacing violation. Node A and the DR1 time constants, from the core bench:
+
+| Corner | C_A (pF) | C_REFIN (pF) | Rin C_A (ns) | (Rref + Rsw) C_REFIN (ns) | Difference (ns) |
+|---|---|---|---|---|---|
+| tt | 0.481 | 0.397 | 0.965 | 0.909 | 0.056 |
+| ss_cold | 0.489 | 0.404 | 1.070 | 1.024 | 0.045 |
+| ss_hot | 0.472 | 0.385 | 1.052 | 1.029 | 0.023 |
+| ff_cold | 0.491 | 0.409 | 0.886 | 0.819 | 0.068 |
+
+Outside CI, `make transitions` (2026-12-25, 19:32 UTC, before the start-up hold, which does
+not act once VDD is up) gave a recovery of 0.189 us (tt) and 0.283 us (ss_hot) at 50 MHz and
+0.200 us (tt) and 0.296 us (ss_hot) at 1 MHz, with the core extracted. The crossings are
+recorded in doc/crossings.rst.
 
 ## Drawn core
 
@@ -156,25 +179,32 @@ unit tests). Every package that was asked for was served.
 
 ## Bench times
 
-Each bench was timed from its run folder at the typical corner in the same whole run, and
-multiplied by the number of runs that the rows ask for. The whole run took 30 minutes on 8
-cores (1785 s for the rows and 11 s for the planted fault).
+Each run's time was read from its run folder in the .ci/run above, where every ngspice process
+runs on one thread, and added up over the runs that the rows ask for. The whole .ci/run took
+116.0 CPU-minutes (6877 s user and 83 s system, measured by /usr/bin/time around it) and
+20.5 minutes on 8 cores, of which 19.6 minutes were the channel's rows.
 
 | Bench | One run at tt (s) | Runs | CPU (min) |
 |---|---|---|---|
-| dc | 11 | 161 | 29.6 |
-| trim | 69 | 60 | 69.3 |
-| testmode | 176 | 8 | 23.5 |
-| startup | 203 | 4 | 13.5 |
-| channel | 54 | 9 | 8.0 |
-| loop | 101 | 4 | 6.8 |
-| psrr | 47 | 8 | 6.2 |
-| cmrr | 33 | 8 | 4.3 |
-| idd | 213 | 1 | 3.6 |
-| settle | 23 | 8 | 3.1 |
-| buffer | 44 | 4 | 3.0 |
-| vddd | 176 | 1 | 2.9 |
-| sequence | 103 | 1 | 1.7 |
+| trim | 36 (one sample) | 60 | 35.6 |
+| startup | 204 | 4 | 13.4 |
+| dc | 5 | 161 | 12.8 |
+| testmode | 48 | 8 | 7.6 |
+| transitions | 450 | 1 | 7.5 |
+| channel | 42 | 9 | 6.5 |
+| sequence | 63 | 4 | 4.7 |
+| vddd | 56 | 4 | 4.0 |
+| testedge | 105 | 2 | 3.7 |
+| preset | 110 | 2 | 3.7 |
+| loop | 47 | 4 | 3.1 |
+| psrr | 24 | 8 | 3.1 |
+| settle | 21 | 8 | 2.8 |
+| cmrr | 13 | 8 | 1.7 |
+| idd | 92 | 1 | 1.5 |
+| buffer | 19 | 4 | 1.3 |
 | ota | 18 | 4 | 1.2 |
-| cin | 8 | 4 | 0.5 |
-| noise | 9 | 1 | 0.1 |
+| cin | 5 | 4 | 0.3 |
+| noise | 5 | 1 | 0.1 |
+
+Most operating points start from benches/nodeset.spice (make nodeset), whose trim-latch values
+follow the trim code, so the dc bench takes about 5 s a run and a trim sample about 36 s.
