@@ -134,7 +134,9 @@ edges bring TM through the synchroniser, the third drops every select and the fi
 the new one (and ends inj_en when inject is left). The sixth covers a TM change that lands
 too close to an edge to be taken by it. While VDDD is absent,
 and for about 1 us after it returns, the channel is held in sense mode at trim code 16 and
-the controller is held in reset.
+the controller is held in reset. While VDD rises, MID is held at VREF until the
+OTA's PMOS reference line has been up for about 1.3 us and is then let go over about 1.3 us,
+so OUT never rises above its settled value during start-up.
 
 ## Running it
 
