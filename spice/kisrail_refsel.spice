@@ -42,7 +42,7 @@ xduminject REFSW gate_inject_b REFSW VSS sg13_hv_nmos w=2u l=0.45u ng=2 as=0.68p
 .subckt kisrail_refsel_leg VDD VSS ENABLE_B GATE GATE_B
 
 * RISING EDGE DELAY
-* A gate opens at once but closes only about 4 ns after its enable, through an rhigh and MIM
+* A gate closes at once but opens only about 4 ns after its enable, through an rhigh and MIM
 * RC, so two switches never conduct together on a mode change. The delay is feed-forward.
 * The legs once blocked each other through delayed copies of their gates, and that loop was
 * a latch that the DC solver could not settle in some mismatch samples.
