@@ -2,7 +2,8 @@ Design failures
 ===============
 
 We keep a short note of every failure met while the channel was brought up, with its
-cause and the fix. The runs named are schematic runs at the typical corner.
+cause and the fix. Runs from before the core was drawn are schematic runs, and later ones
+simulate the core as its extracted layout. Each note names its corner where it is not tt.
 
 OTA dead after VDD rose
 -----------------------
