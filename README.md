@@ -184,7 +184,9 @@ unit tests). Every package that was asked for was served.
 Each run's time was read from its run folder in the .ci/run above, where every ngspice process
 runs on one thread, and added up over the runs that the rows ask for. The whole .ci/run took
 116.0 CPU-minutes (6877 s user and 83 s system, measured by /usr/bin/time around it) and
-20.5 minutes on 8 cores, of which 19.6 minutes were the channel's rows.
+20.5 minutes on 8 cores, of which 19.6 minutes were the channel's rows. A second .ci/run on a clean clone of
+commit 77e25ac (21:00 UTC, text changes only) took 122.4 CPU-minutes and 22.0 minutes, with
+the same verdicts.
 
 | Bench | One run at tt (s) | Runs | CPU (min) |
 |---|---|---|---|
