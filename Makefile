@@ -6,7 +6,7 @@ CORE_GDS := build/gds/kisrail_core.gds
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORE_CDL := build/lvs/kisrail_core.cdl
 
-.PHONY: all channel controller layout lvs-klayout nodeset crossings transitions test unit signoff clean
+.PHONY: all channel controller layout picture lvs-klayout nodeset crossings transitions test unit signoff clean
 
 all: channel
 
@@ -18,6 +18,11 @@ $(CONTROLLER): rtl/kisrail_ctrl.sv scripts/synth_ctrl.tcl scripts/ctrl_netlist.p
 	python3 scripts/ctrl_netlist.py build/rtl/kisrail_ctrl.json $(STDCELL_SPICE) $@
 
 layout: $(CORE_GDS)
+
+# The committed picture of the core, drawn again with the layout
+picture:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r scripts/layout_core.py -rd output=$(CORE_GDS) -rd picture=scripts/layout_core.png
 
 $(CORE_GDS): scripts/layout_core.py
 	mkdir -p build/gds

@@ -154,6 +154,7 @@ calls through .ci/run.
 | Target | What it does |
 |---|---|
 | `make layout` | draws the core with scripts/layout_core.py into build/gds/kisrail_core.gds |
+| `make picture` | draws the core again and rewrites scripts/layout_core.png, the committed picture |
 | `make lvs-klayout` | the kit's own KLayout LVS deck on the drawn core, against a CDL copy of its schematic |
 | `make nodeset` | rewrites benches/nodeset.spice, the solver's starting values, after a change that moves the operating point |
 | `make crossings` | each block's shortest bench at the crossings, outside CI (doc/crossings.rst) |
