@@ -1,12 +1,10 @@
 import math
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+from bench_run import run_bench
+
 CONFIG = "signoff/kisrail.toml"
 ADDED_PF = 0.5
 TOLERANCE = 0.05
@@ -53,19 +51,7 @@ def test_parser_rejects_two_figures():
 # KNOWN ANSWER
 
 def simulate_cin(*extra):
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on the PATH")
-    command = ["signoff", "sim", CONFIG, "cin", "--corner", "tt", "--samples", "0", *extra]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
-    output = done.stdout + done.stderr
-
-    # The return code alone cannot judge the run, because the added 0.5 pF misses the cin row on purpose.
-    if "runs failed" in output or "ngspice:" in output:
-        pytest.fail(f"cin simulation failed:\n{output}")
-    try:
-        return cin_pf(output)
-    except ValueError as error:
-        pytest.fail(f"{error} (return code {done.returncode}):\n{output}")
+    return run_bench(CONFIG, "cin", cin_pf, *extra)
 
 
 def test_added_capacitance_is_read_back():

@@ -1,12 +1,10 @@
 import math
 import re
-import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+from bench_run import run_bench
+
 CONFIG = "signoff/kisrail_core.toml"
 NAMES = ("cin_pf", "rin_kohm", "tau_a_ns", "c_refin_pf", "rref_sw_kohm", "tau_refin_ns", "tau_error_ns")
 ADDED_PF = 0.5
@@ -61,19 +59,7 @@ def test_parser_rejects_two_figures():
 
 # KNOWN ANSWER
 def simulate(*extra):
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on the PATH")
-    command = ["signoff", "sim", CONFIG, "core", "--corner", "tt", "--samples", "0", *extra]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
-    output = done.stdout + done.stderr
-
-    # The return code alone cannot judge the run, because the added capacitance misses the row on purpose.
-    if "runs failed" in output or "ngspice:" in output:
-        pytest.fail(f"core simulation failed:\n{output}")
-    try:
-        return figures(output)
-    except ValueError as error:
-        pytest.fail(f"{error} (return code {done.returncode}):\n{output}")
+    return run_bench(CONFIG, "core", figures, *extra)
 
 
 @pytest.fixture(scope="module")
