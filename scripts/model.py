@@ -350,6 +350,11 @@ def rejection(output_dc, freq, output_ac, gain):
 
 def fit(folder):
     """Model parameters at the run's corner, from block runs only."""
+    return fit_with_figures(folder)[0]
+
+
+def fit_with_figures(folder):
+    """The parameters, and the block figures that they come from."""
     folder = Path(folder)
     core, (freq, ota_open, core_closed), (rail_freq, rail_output), (time, step) = run_core(folder)
     buffer, (buffer_freq, buffer_closed) = run_buffer(folder)
@@ -455,7 +460,7 @@ def run_model_gain(folder, osdi, parameters):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        parameters, fitted = fit(folder)
+        parameters, fitted = fit_with_figures(folder)
         osdi = compile_model(folder)
         model_gain = run_model_gain(folder, osdi, parameters)
         transistor_gain = run_channel_gain(folder)
