@@ -7,7 +7,8 @@ the reviewers, each with the case that fails, what the design now does about it
 and the bench or run that covers it. A second reading of the plan added R2.1 and
 R2.2. The landed first channel was then run whole and its netlists and waveforms
 read, which gave RV1 to RV5, and the plan's layout section was read once more, which
-gave DR14 to DR16. Where the cover is not built yet, the row says so and the item
+gave DR14 to DR16. The model and controller sections were read again before the model
+was written, which gave DR17 and DR18. Where the cover is not built yet, the row says so and the item
 stands in ``signoff/pending``.
 
 .. list-table::
@@ -172,6 +173,24 @@ stands in ``signoff/pending``.
        capacitance.
      - ``core`` prints C_A, C_REFIN and both time constants, extracted, at
        every corner.
+   * - DR17
+     - A model whose VREF is a pure input misses the current that Rout and the
+       buffer's divider return through the 100 Ohm VREF source, about 0.3% of
+       gain, and a linear model shows no nonlinearity by construction.
+     - costs margin on model_gain
+     - The model's VREF port draws the returned current, with the core's
+       transconductance and the divider's conductance fitted from block runs.
+       Linearity runs on the transistors as a .dc sweep, and only the long
+       transient runs on the model.
+     - ``model`` (row ``model_gain``, every corner), ``make linearity`` and
+       ``make ripple``, recorded in ``doc/records.rst``.
+   * - DR18
+     - Benches share no results, so a model in the controller's bench would
+       run on the file's default values, not on figures fitted at the corner.
+     - minor
+     - The controller's bench fits the model at tt from block runs itself, with
+       the fitting code of the model bench.
+     - ``logic`` (row ``logic_bench``).
    * - RV1
      - The operating point failed by every method in 7 of 160 gain runs and 4
        of 60 trim samples (ff_cold, ss_hot), and at the crossing sf, -20 C,
