@@ -6,7 +6,7 @@ CORE_GDS := build/gds/kisrail_core.gds
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORE_CDL := build/lvs/kisrail_core.cdl
 
-.PHONY: all channel controller layout picture lvs-klayout nodeset crossings transitions test unit signoff clean
+.PHONY: all channel controller layout picture lvs-klayout nodeset crossings transitions flow linearity ripple plots test unit signoff clean
 
 all: channel
 
@@ -45,6 +45,27 @@ crossings: $(CONTROLLER) $(CORE_GDS)
 # Outside CI: every mode transition at 50 MHz and 1 MHz, at tt and ss_hot
 transitions: $(CONTROLLER) $(CORE_GDS)
 	signoff sim signoff/kisrail.toml transitions --corner tt,ss_hot --at chain=1,2 --samples 0 --out build/transitions
+
+# The controller through the stock OpenROAD flow, outside signoff, in build/flow/
+flow:
+	python3 scripts/flow.py build/flow
+
+# Outside CI: the transfer in 0.5 mV steps on the transistors, and 1 ms of switching load with
+# rail ripple on the model, at every corner
+RECORDS := tests/records/kisrail_records.toml
+CORNERS := tt,ss_cold,ss_hot,ff_cold
+
+linearity: $(CONTROLLER) $(CORE_GDS)
+	signoff sim $(RECORDS) linearity --corner $(CORNERS) --samples 0 --out build/records/linearity
+
+ripple: $(CONTROLLER) $(CORE_GDS)
+	signoff sim $(RECORDS) ripple --corner $(CORNERS) --samples 0 --out build/records/ripple
+
+# The datasheet's curves, from runs at tt (20 mismatch samples for the trim)
+plots: $(CONTROLLER) $(CORE_GDS)
+	signoff sim $(RECORDS) linearity rejection step --corner tt --samples 0 --out build/plots/curves
+	signoff sim signoff/kisrail.toml trim --corner tt --samples 20 --out build/plots/trim
+	python3 scripts/plots.py build/plots doc/plots
 
 channel: $(CONTROLLER) $(CORE_GDS)
 	signoff sim signoff/kisrail.toml channel --corner tt --samples 0

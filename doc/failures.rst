@@ -171,3 +171,14 @@ Transient stops at quiet logic edges
   pins and 1 Ohm rail resistors in place of the milliohm ones each failed the same way.
 - Fix: ``trtol=1`` with a maximum step of 2 ns in the 1 MHz chain, which passed at tt and
   ss_hot. The sf crossing still stops and is listed as open.
+
+Model's held reference lagged the rail
+--------------------------------------
+
+- Seen in ``make ripple`` (model, tt): 23.7 uV of deviation at OUT, input-referred, against
+  about 9 uV from the fitted rail term alone.
+- Cause: the model's REFIN node had 0.4 pF behind its 1 mS switch, a 0.4 ns lag that the
+  transistors do not have, because Rin C_A matches (Rref + Rsw) C_REFIN. At 1 MHz with 10 mV
+  of ripple that lag alone gives 25 uV.
+- Fix: 1 fF of hold capacitance with 1 fS of leakage, so the reference still holds through a
+  break. The record now gives 8.0 uV at tt.

@@ -1,0 +1,58 @@
+Records outside CI
+==================
+
+Two records are too long for CI and run as make targets through ``signoff sim`` with
+``tests/records/kisrail_records.toml``, which adds their benches to the channel's
+configuration. Both ran on 2026-12-25 at the four corners of the specification (tt, ss_cold,
+ss_hot, ff_cold), with no mismatch.
+
+Transfer in 0.5 mV steps
+------------------------
+
+``make linearity`` runs ``benches/linearity.sp`` on the transistors, with the core simulated
+as its capacitance-only extraction. It is a .dc sweep of the load from 0 to 5 A in 0.05 A
+steps, so the shunt drop goes from 0 to 50 mV in 0.5 mV steps (101 points). A model would
+show no nonlinearity by construction, so this record is taken on the transistors alone.
+
+The nonlinearity is OUT's largest distance from the straight line through both end points,
+input-referred by that line's slope. The error against the ideal transfer (0.3 V + 20 x the
+drop) keeps offset and gain and is given in percent of the 1 V output span.
+
+=========  ==================  ======================  ==================
+Corner     Nonlinearity (uV)   Error of span (%)       End-point gain (V/V)
+=========  ==================  ======================  ==================
+tt         4.97                0.141                   20.020
+ss_cold    6.28                0.137                   20.005
+ss_hot     4.84                0.136                   20.020
+ff_cold    5.44                0.132                   20.022
+=========  ==================  ======================  ==================
+
+The largest nonlinearity, 6.3 uV, is 0.013% of the 50 mV full scale. The error of span is set
+by the VREF source's 100 Ohm, which the returned current lifts by up to about 4.5 mV at full
+scale.
+
+Switching load with rail ripple
+-------------------------------
+
+``make ripple`` runs ``scripts/ripple.py``, which comes from the Verilog-A model and not from
+the transistors. The script fits the model at the corner from block runs, as the ``model``
+bench does, and runs 1 ms of a load that switches between 0.5 A and 4.5 A after dwells of 2
+to 40 us drawn from a generator with seed 7 (48 edges, 100 ns each). The rail carries 20 mV
+at 150 kHz and 10 mV at 1 MHz at the same time. Away from the first 2 us after each load
+edge, OUT is compared with its straight line against the shunt drop, so gain and offset drop
+out and what is left is the rail ripple at the output, input-referred.
+
+=========  ========================  ========================  ===============
+Corner     Largest deviation (uV)    RMS deviation (uV)        Gain (V/V)
+=========  ========================  ========================  ===============
+tt         8.02                      4.52                      20.036
+ss_cold    6.90                      3.89                      20.026
+ss_hot     13.05                     7.32                      20.033
+ff_cold    5.74                      3.25                      20.040
+=========  ========================  ========================  ===============
+
+The model's rail term is a DC rejection with one zero, fitted from the core's common-mode
+response up to four times its DC value, so the ripple above about 1 MHz is an estimate.
+A first run of this record gave about three times these figures. The model's held reference
+then had a 0.4 ns lag of its own, which the transistors do not have because Rin C_A matches
+(Rref + Rsw) C_REFIN. The hold capacitance of the model is now 1 fF.
