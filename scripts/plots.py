@@ -33,7 +33,7 @@ def run_folder(runs, bench, corner="tt"):
 # TRANSFER AND ERROR
 
 def transfer(runs, out):
-    drop, output = model.read_columns(run_folder(runs, "linearity") / "linearity.txt", 2)
+    _, drop, output = model.read_columns(run_folder(runs, "linearity") / "linearity.txt", 2)
     ideal = 0.3 + 20 * drop
     figure, (left, right) = plt.subplots(1, 2, figsize=SIZE)
     left.plot(drop * 1e3, output, color="C0")
@@ -106,8 +106,8 @@ def offset(runs, out):
     axis.set_ylabel("samples")
     axis.legend()
     save(figure, out / "offset.png",
-         f"transistors with mismatch, core extracted, tt, {len(folders)} samples; worst after trim over "
-         f"supply, rail and temperature {values[:, 2].max():.0f} uV: make plots (trim bench)")
+         f"transistors with mismatch, core extracted, tt, {len(folders)} samples: make plots (trim bench)")
+    print(f"offset after trim, worst over supply, rail and temperature: {values[:, 2].max():.1f} uV")
 
 
 def main():
