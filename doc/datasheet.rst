@@ -1,0 +1,369 @@
+Kisrail current-sense front end
+==============================
+
+Kisrail senses the current in a 1.0 to 1.32 V core rail as the drop across a 10 mOhm shunt
+and hands it to an on-chip ADC input of 2 pF as
+
+    OUT = VREF + 20 x (V(INP) - V(INN)),  VREF = 0.3 V
+
+so 0 to 50 mV (0 to 5 A) reads as 0.3 to 1.3 V. It runs from 3.0 to 3.6 V on sg13_hv devices of
+IHP SG13G2 over a junction of -20 to 110 C. The input stage is current-mode and high-side, so
+the rail's switching noise and the 3.3 V supply are rejected at the input node itself. A
+5-bit current DAC trims the input offset in steps of 0.25 mV, and a production test mode
+shorts the input or injects a known step of about 25 mV.
+
+Block diagram
+-------------
+
+::
+
+     rail ─ INP ──┬──────────────┬─────────────────┐
+             │    Rin 2k         Rtest 10k         │
+           shunt  │              │                 │
+           10 mΩ  A ─(+)         T ── 2.5 uA       │
+             │    │    OTA ─ G        (inject)     │
+     load ── INN  │  ┌─(-)                         │
+             │    │  REFIN ─ Rref 2k ─ REFSW ─┬─ SW_sense ─ INN
+             │    │                           ├─ SW_short ─ INP
+             │    │                           └─ SW_inject ─ T
+             │   MN (gate G) ── MID ── Rout 10k ── VREF
+             │    3 uA pedestal into A and out of MID, trim DAC at MID
+             │   MID ── buffer x4 about VREF ── OUT (2 pF ADC input)
+
+A PMOS-input folded-cascode OTA holds node A at REFIN, so the shunt drop lies across Rin and
+its current flows through MN into Rout. MID sits at VREF + 5 x the drop, and a two-stage
+Miller buffer of gain 4 about VREF drives OUT. A pedestal of 3 uA keeps MN conducting at zero
+current and at either trim edge. In sense mode REFIN follows INN. The mode controller moves
+REFIN to INP (short) or to the foot of Rtest (inject), and no switch carries the sensed
+current.
+
+Pins
+----
+
+============  =========  ======  =====================================================
+Pin           Direction  Domain  Function
+============  =========  ======  =====================================================
+VDD           supply     3.3 V   analog supply, 3.0 to 3.6 V
+VDDD          supply     1.2 V   logic and level-shifter supply, 1.08 to 1.32 V
+VSS           ground             common ground and substrate
+INP           input      rail    shunt's supply side, Kelvin tap
+INN           input      rail    shunt's load side, Kelvin tap
+VREF          input      0.3 V   output reference, returns Rout and the buffer's divider
+IBIAS         input      analog  10 uA into the pin
+OUT           output     analog  to the ADC input, 2 pF, 0.3 to 1.3 V
+CLK           input      VDDD    controller clock, 50 MHz at most, needed only to change modes
+RST_N         input      VDDD    asynchronous reset to sense mode, active low
+TM[1:0]       input      VDDD    00 sense, 01 short, 10 inject, 11 taken as sense
+TRIM[4:0]     input      VDDD    trim code straight to the DAC, 16 is no trim
+============  =========  ======  =====================================================
+
+VREF must be driven with at most 100 Ohm. It takes back the current of Rout and of the
+buffer's divider, up to about 45 uA at full scale, and the rise of VREF that this causes is
+part of the gain figures below (about +0.3 % between 10 % and 90 %).
+
+Electrical characteristics
+--------------------------
+
+Every figure comes from ngspice runs of the transistors, with the core simulated as the
+capacitance-only extraction of its layout and the other blocks as schematics with junction
+areas and estimated wire loads. Min and max are over the four corners of the table below,
+both rail ends where the bench takes them, and mismatch where a sample count is given. Typ is
+the tt corner. Unless a row names another run, the figures are those of ``signoff run
+signoff/kisrail.toml`` in ``.ci/run`` on a clean clone of commit 77e25ac (2026-12-25); the
+circuits have not changed since.
+
+========  =======  =========  ========  ======  ======  =======
+Corner    Process  VDD (V)    Temp (C)  Rail    VDDD    Passives
+========  =======  =========  ========  ======  ======  =======
+tt        tt       3.3        27        1.2     1.2     typ
+ss_cold   ss       3.0        -20       1.32    1.08    wcs
+ss_hot    ss       3.0        110       1.0     1.08    wcs
+ff_cold   ff       3.6        -20       1.32    1.32    bcs
+========  =======  =========  ========  ======  ======  =======
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 28 9 9 9 9 6
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+   * - Gain, 10 % to 90 % of full scale
+     - 20 mismatch samples at each corner and rail end (160 runs)
+     - 19.910
+     - 20.020
+     - 20.113
+     - 19.6 to 20.4
+     - V/V
+   * - Channel error over a staircase
+     - controller acting, every corner and rail end
+     - 0.132
+     - 0.141
+     - 0.141
+     - 2
+     - %
+   * - Nonlinearity, end-point line
+     - 0 to 50 mV in 0.5 mV steps (``make linearity``, doc/records.rst)
+     - 4.8
+     - 5.0
+     - 6.3
+     -
+     - uV
+   * - Input offset before trim
+     - 60 samples (20 at each of tt, ss_hot and ff_cold), magnitude
+     - 5.5
+     -
+     - 1588
+     - reported
+     - uV
+   * - Input offset after trim
+     - trimmed at 27 C and 3.3 V, then -20 to 110 C, 3.0 to 3.6 V, rail 1.0 to 1.32 V, 60 samples
+     - 20.0
+     -
+     - 184.8
+     - 500
+     - uV
+   * - Rail rejection at DC
+     - input-referred, mid and full scale
+     - 117.3
+     - 120.2
+     - 126.0
+     - 70
+     - dB
+   * - Rail rejection at 1 MHz
+     - input-referred to the differential gain at 1 MHz
+     - 56.9
+     - 62.6
+     - 66.0
+     - 40
+     - dB
+   * - Supply rejection at DC
+     - input-referred, codes 0, 16 and 31
+     - 85.1
+     - 86.4
+     - 86.8
+     - 60
+     - dB
+   * - Supply rejection at 1 MHz
+     - input-referred, codes 0, 16 and 31
+     - 42.8
+     - 45.6
+     - 47.3
+     - 30
+     - dB
+   * - Settling to 1 % of full scale
+     - 10 % to 90 % step and back, 2 pF
+     - 136
+     - 170
+     - 252
+     - 1000
+     - ns
+   * - Phase margin, OTA loop
+     - 0, 25 and 50 mV and both trim edges
+     - 71.1
+     - 73.5
+     - 76.0
+     - 55
+     - deg
+   * - Phase margin, buffer
+     - into 2 pF
+     - 66.5
+     - 69.6
+     - 72.3
+     - 55
+     - deg
+   * - Start-up
+     - VDD rising to OUT within 1 % of full scale of its final value
+     - 3.07
+     - 3.71
+     - 4.81
+     - 10
+     - us
+   * - Highest OUT during start-up
+     - zero and full-scale current, -3.75 and +3.75 mV
+     - 1.301
+     - 1.302
+     - 1.302
+     - 1.4
+     - V
+   * - Inject step error
+     - against 20 x V(INP) - V(T), every corner and rail end
+     - 0.025
+     - 0.104
+     - 0.116
+     - 1
+     - %
+   * - Short error, input-referred
+     - against zero current, every corner and rail end
+     - 0.010
+     - 0.020
+     - 0.025
+     - 500
+     - uV
+   * - Node A capacitance at 1 MHz
+     - extracted core, MN's gate held for AC
+     - 0.472
+     - 0.481
+     - 0.492
+     - 0.8
+     - pF
+   * - Supply current, VDD plus VDDD
+     - tt only, from a transient
+     -
+     - 191.8
+     -
+     - 350
+     - uA
+   * - Input noise, 1 kHz to 1 MHz
+     - tt only, estimated from .noise (stretch goal, not met)
+     -
+     - 21.81
+     -
+     - 20
+     - uVrms
+   * - Rail current, VDD and VDDD off
+     - I(INP) + I(INN), rail live, full-scale load
+     - 0.104
+     - 0.111
+     - 0.122
+     - 1000
+     - nA
+   * - Recovery after a mode change
+     - OUT within 0.5 mV input-referred, 50 MHz clock, 10 mV rail sine (tt only)
+     -
+     - 0.182
+     -
+     - 2
+     - us
+
+The input noise misses its stretch goal by 1.8 uVrms. The OTA's input pair and folding sinks
+and the buffer's sinks, loads and lower feedback resistors dominate, and the remedies cost
+node A's capacitance, the buffer's VREF current or a redesign of the buffer.
+
+Typical curves
+--------------
+
+The curves are drawn by ``scripts/plots.py`` (``make plots``) from runs at tt on the
+transistors with the core extracted. Each plot names its bench at its foot.
+
+.. figure:: plots/transfer.png
+
+   Transfer from 0 to 50 mV, and its error against 0.3 V + 20 x the drop, input-referred
+   (``benches/linearity.sp``). The error rises with the drop because VREF rises with the
+   returned current.
+
+.. figure:: plots/rejection.png
+
+   Rail and 3.3 V supply rejection, input-referred to the differential gain at each
+   frequency, at 25 mV and code 16 (``benches/rejection.sp``). The dotted lines are the
+   limits at 1 MHz.
+
+.. figure:: plots/step.png
+
+   Response to a 10 % to 90 % step of the load and back, into 2 pF (``benches/step.sp``).
+
+.. figure:: plots/offset.png
+
+   Input offset of 20 mismatch samples at tt before trim (code 16) and after trim, both at
+   27 C and 3.3 V (the trim bench). Over supply, rail and temperature these samples stay
+   within 151.8 uV after trim.
+
+.. figure:: ../scripts/layout_core.png
+
+   The drawn core, 146.2 um by 178.0 um: the resistor array in the middle and the OTA in its
+   ring of substrate ties.
+
+Trim
+----
+
+The offset is trimmed once, at 27 C and 3.3 V, in short mode. The DAC adds (code - 16) x
+0.25 mV at the input, so the code that cancels an offset Vos read at code 16 is
+
+    code = 16 - round(Vos / 0.25 mV), held to 0 ... 31
+
+The range is -4.0 to +3.75 mV at typical and shrinks by about 10 % with bcs resistors. The
+trim bench takes the code from the reading at 16, measures it and its two neighbours and keeps
+the one with the smallest offset. The code is applied on TRIM[4:0] and held there by the
+system, since the part has no memory of its own. The tester procedure (doc/tester_procedure.rst)
+gives the production steps.
+
+Test modes
+----------
+
+===========  =============  ==========================================================
+TM[1:0]      Mode           OUT
+===========  =============  ==========================================================
+00, 11       sense          0.3 V + 20 x the shunt drop
+01           short          0.3 V + 20 x the input offset, whatever the load current
+10           inject         0.3 V + 20 x (V(INP) - V(T) + offset), about 0.8 V
+===========  =============  ==========================================================
+
+TM is sampled on the rising edge of CLK by two synchroniser flip-flops. With TM set up before
+a rising edge, that edge and the next bring it through, the third drops every select, and the
+fifth raises the new one, so every select is low for 2 cycles (40 ns at 50 MHz) and the
+switches add a few ns of non-overlap at VDD. A tester should give at least 6 rising edges
+after the last change of TM, the sixth covering a change too close to an edge. The clock may
+then stop, since the outputs are registers. The test current is switched on at the start of
+the break when inject is entered and off after the break when it is left, so it is settled
+when SW_inject closes. The injected voltage is 2.5 uA into Rtest (10 kOhm), 23.4 to 28.4 mV
+over the corners (model fit, ``signoff sim`` of ``model``), and the inject row compares the
+step with 20 times the simulated V(INP) - V(T), not with 25 mV.
+
+After a mode change OUT is back within 0.5 mV input-referred in 0.182 us at tt with a 50 MHz
+clock (transitions bench), and in 0.189 to 0.296 us at tt and ss_hot, 50 MHz and 1 MHz, in
+``make transitions`` run outside CI.
+
+Power-up and VDDD loss
+----------------------
+
+- While VDD rises, MID is held at VREF until the OTA's reference line has been up for about
+  1.3 us, and is then released over about 1.3 us. OUT never rises above its settled value
+  (at most 1.302 V at full scale), and the channel is ready within 4.81 us.
+- While VDDD is absent, a detector at VDD forces sense mode, the test current off and trim
+  code 16, and holds the controller in reset. The channel error stays within 0.112 % with
+  VDDD absent and after it returns with RST_N high and CLK stopped. The system must apply the
+  trim code again once VDDD is back.
+- With the rail live and VDD and VDDD off, INP and INN together draw at most 122 pA, since no
+  p-type junction touches INP, INN, A, T, REFSW or REFIN.
+- RST_N low puts the controller in sense mode through the same break.
+
+Models and views
+----------------
+
+The Verilog-A model ``model/kisrail.va`` (OpenVAF) gives OUT = VREF + G (V(INP) - V(REFIN) +
+Vos) through one pole, with a rail term and a supply term, each a DC rejection rising at one
+zero, and a VREF pin that takes back the returned current. The selects and inj_en are inputs,
+so short reads zero, inject reads the test voltage and a break holds the last reference. The
+``model`` bench fits it at each corner from block runs (the core's transconductance and Rout,
+the buffer's gain and divider current, the OTA's open-loop gain and pole, the step of the
+core, the buffer's closed-loop pole, the test current and Rtest, and the channel's offset,
+supply current and supply rejection at zero current), and compares its gain with the
+transistors' gain at the same corner. In ``signoff sim`` at the four corners (2026-12-25) the
+model's gain was within 0.059 % to 0.101 % of the transistors', against a limit of 1 %.
+
+========================  ==========  ==========  ==========  ==========
+Fitted at                 tt          ss_cold     ss_hot      ff_cold
+========================  ==========  ==========  ==========  ==========
+Gain error (%)            0.074       0.101       0.059       0.084
+Core gain (V/V)           4.995       4.994       4.996       4.995
+Rout (kOhm)               10.04       10.95       11.16       9.03
+OTA open-loop gain (dB)   97.6        99.2        96.2        98.2
+OTA pole (Hz)             543         466         484         622
+Model pole (MHz)          3.40        3.44        2.41        4.52
+Test voltage (mV)         25.8        28.1        28.4        23.4
+Rail rejection, DC (dB)   120.7       125.0       122.5       117.9
+Supply rejection, DC (dB) 100.9       108.9       101.2       94.1
+========================  ==========  ==========  ==========  ==========
+
+The supply rejection that the model takes from the channel at zero current is higher than
+the worst of the psrr bench, which is at trim codes 0 and 31.
+
+The controller (``rtl/kisrail_ctrl.sv``) is synthesised to kit cells for the transistor
+benches, and taken through the kit's stock OpenROAD flow at 50 MHz by ``scripts/flow.py``
+(``make flow``), at the slow and fast corners with a 5 % derate: worst setup slack 14.57 ns,
+worst hold slack 0.110 ns and no routing violation (``signoff sim`` of ``flow``,
+2026-12-25). The routed controller is not committed.
