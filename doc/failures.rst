@@ -180,5 +180,7 @@ Model's held reference lagged the rail
 - Cause: the model's REFIN node had 0.4 pF behind its 1 mS switch, a 0.4 ns lag that the
   transistors do not have, because Rin C_A matches (Rref + Rsw) C_REFIN. At 1 MHz with 10 mV
   of ripple that lag alone gives 25 uV.
-- Fix: 1 fF of hold capacitance with 1 fS of leakage, so the reference still holds through a
-  break. The record now gives 8.0 uV at tt.
+- Fix: 10 S switches into 0.1 nF, a lag of 10 ps. A first fix with 1 fF and 1 fS of leakage
+  let the solver's shunt to ground (rshunt, 1 pS) pull REFIN to 0 V at an operating point
+  with every select low, so OUT read about 24 V there. The leakage to INN is now 10 nS,
+  10^4 times that shunt. The record gives 8.0 uV at tt.

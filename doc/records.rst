@@ -55,4 +55,4 @@ The model's rail term is a DC rejection with one zero, fitted from the core's co
 response up to four times its DC value, so the ripple above about 1 MHz is an estimate.
 A first run of this record gave about three times these figures. The model's held reference
 then had a 0.4 ns lag of its own, which the transistors do not have because Rin C_A matches
-(Rref + Rsw) C_REFIN. The hold capacitance of the model is now 1 fF.
+(Rref + Rsw) C_REFIN. The model's switches into REFIN now close with 10 S, a lag of 10 ps.

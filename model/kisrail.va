@@ -33,9 +33,9 @@ module kisrail_model(VDD, VSS, INP, INN, VREF, OUT, SEL_SENSE, SEL_SHORT, SEL_IN
   // REFERENCE SELECTION
   parameter real logic_threshold = 0.6;   // V, half of VDDD
   parameter real logic_width = 0.03;      // V, smoothing of the select decode
-  parameter real switch_conductance = 1.0e-3;  // S, a closed switch into REFIN
-  parameter real hold_capacitance = 1.0e-15;   // F on REFIN, small so that REFIN adds no lag of its own
-  parameter real hold_leakage = 1.0e-15;       // S from REFIN to INN
+  parameter real switch_conductance = 10.0;    // S, a closed switch into REFIN
+  parameter real hold_capacitance = 0.1e-9;    // F on REFIN, a 10 ps lag behind a closed switch
+  parameter real hold_leakage = 1.0e-8;        // S to INN, 10^4 times the solver's shunt to ground
   parameter real output_resistance = 1.0;      // Ohm, buffer output in its loop
 
   real sense, short, inject, test_on;

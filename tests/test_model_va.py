@@ -115,3 +115,10 @@ def test_pole_and_break(tmp_path, osdi):
     _, _, tau = model.fit_step(time[window], out[window])
     assert tau == pytest.approx(1 / (2 * np.pi * 3e6), rel=0.03)
     assert value(text, "held") == pytest.approx(value(text, "before"), abs=1e-4)
+
+
+def test_break_at_an_operating_point_stays_near_the_last_reference(tmp_path, osdi):
+    # The solver's shunt to ground (rshunt) must not pull the held reference away.
+    text = run(tmp_path, osdi, ["option rshunt=1e12", "op", "let e = v(out) - v(vref)", "print e"],
+               selects=(0, 0, 0, 0))
+    assert value(text, "e") == pytest.approx(20.0 * (0.025 + 100e-6), abs=3e-3)
