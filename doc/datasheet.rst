@@ -315,7 +315,8 @@ step with 20 times the simulated V(INP) - V(T), not with 25 mV.
 
 After a mode change OUT is back within 0.5 mV input-referred in 0.182 us at tt with a 50 MHz
 clock (transitions bench), and in 0.189 to 0.296 us at tt and ss_hot, 50 MHz and 1 MHz, in
-``make transitions`` run outside CI.
+``make transitions`` run outside CI before the start-up hold was added (the hold does not act
+once VDD is up).
 
 Power-up and VDDD loss
 ----------------------

@@ -183,4 +183,4 @@ Model's held reference lagged the rail
 - Fix: 10 S switches into 0.1 nF, a lag of 10 ps. A first fix with 1 fF and 1 fS of leakage
   let the solver's shunt to ground (rshunt, 1 pS) pull REFIN to 0 V at an operating point
   with every select low, so OUT read about 24 V there. The leakage to INN is now 10 nS,
-  10^4 times that shunt. The record gives 8.0 uV at tt.
+  10^4 times that shunt. The record gives 7.3 uV at tt.

@@ -45,10 +45,10 @@ out and what is left is the rail ripple at the output, input-referred.
 =========  ========================  ========================  ===============
 Corner     Largest deviation (uV)    RMS deviation (uV)        Gain (V/V)
 =========  ========================  ========================  ===============
-tt         8.02                      4.52                      20.036
-ss_cold    6.90                      3.89                      20.026
-ss_hot     13.05                     7.32                      20.033
-ff_cold    5.74                      3.25                      20.040
+tt         7.30                      4.12                      20.036
+ss_cold    6.18                      3.49                      20.026
+ss_hot     12.36                     6.93                      20.033
+ff_cold    5.02                      2.84                      20.040
 =========  ========================  ========================  ===============
 
 The model's rail term is a DC rejection with one zero, fitted from the core's common-mode

@@ -28,6 +28,19 @@ load side (sense), its supply side (short) and the foot of an on-chip test resis
          │   MID ── buffer x4 about VREF ── OUT (2 pF ADC input)
 ```
 
+## Views
+
+| View | File or target |
+|---|---|
+| schematic | spice/ (one block a file; kisrail_ana and kisrail are the analog and IP tops) |
+| layout | scripts/layout_core.py, `make layout` writes build/gds/kisrail_core.gds; picture scripts/layout_core.png |
+| extracted netlist | written by `signoff run signoff/kisrail_core.toml` into build/signoff/kisrail_core/ (capacitance only, not committed) |
+| model | model/kisrail.va (Verilog-A, OpenVAF), fitted at each corner by scripts/model.py (bench `model`) |
+| RTL | rtl/kisrail_ctrl.sv; `make controller` synthesises it to kit cells in build/rtl/ |
+| routed controller | `make flow` runs the stock OpenROAD flow (flow/, scripts/flow.py) into build/flow/ (not committed) |
+| datasheet | doc/datasheet.rst, with curves from `make plots` in doc/plots/ |
+| tester procedure | doc/tester_procedure.rst, run as the bench `tester` |
+
 ## Results
 
 The figures below come from one run of .ci/run on a clean clone of commit 2b88bce with an
@@ -159,14 +172,21 @@ calls through .ci/run.
 | `make nodeset` | rewrites benches/nodeset.spice, the solver's starting values, after a change that moves the operating point |
 | `make crossings` | each block's shortest bench at the crossings, outside CI (doc/crossings.rst) |
 | `make transitions` | every mode transition at 50 MHz and 1 MHz, at tt and ss_hot, outside CI |
+| `make linearity` | the transfer from 0 to 50 mV in 0.5 mV steps on the transistors at every corner, outside CI (doc/records.rst) |
+| `make ripple` | 1 ms of switching load with rail ripple on the fitted model at every corner, outside CI (doc/records.rst) |
+| `make plots` | the datasheet's curves from runs at tt, into doc/plots/ |
+| `make flow` | the controller through the stock OpenROAD flow at 50 MHz, slow and fast corners, into build/flow/ |
 
 The project needs `signoff`, the sign-off command of this workplace, with ngspice, Yosys,
-KLayout, Magic, Netgen and the IHP SG13G2 PDK under $PDK_ROOT. Only a run that ends in
+KLayout, Magic, Netgen, OpenVAF, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under
+$FLOW_HOME, and the IHP SG13G2 PDK under $PDK_ROOT. Only a run that ends in
 SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has met every row except those in
 signoff/pending.
 
-From PyPI the project takes numpy (the trim bench and the crossings script) and pytest (the
-unit tests). Every package that was asked for was served.
+From PyPI the project takes numpy (the trim, model and logic benches and the crossings
+script), pytest (the unit tests) and matplotlib (`make plots` only, not in CI). The stock
+flow reads its defaults with PyYAML in its own Python ($PYTHON_EXE), which .ci/run installs
+there if it is missing. Every package that was asked for was served.
 
 ## Layout of the repository
 
@@ -174,11 +194,13 @@ unit tests). Every package that was asked for was served.
 |---|---|
 | spice/ | one hand-written subcircuit per block, kisrail_ana (analog top), kisrail (IP top) and the core's tie list for KLayout LVS |
 | rtl/kisrail_ctrl.sv | the mode controller |
-| scripts/ | controller synthesis, the netlist writer for the kit cells, the trim search, the core's layout, its CDL writer, KLayout LVS, the own layout-rule script, the crossings and the solver's starting values |
+| model/kisrail.va | the channel's Verilog-A model |
+| flow/ | the controller's configuration and constraints for the stock OpenROAD flow |
+| scripts/ | controller synthesis, the netlist writer for the kit cells, the trim search, the core's layout, its CDL writer, KLayout LVS, the own layout-rule script, the crossings, the solver's starting values, the model fit, the logic bench, the flow script, the ripple record and the plots |
 | benches/ | ngspice decks, one per bench, sharing the sources of benches/env.spice |
 | signoff/ | the sign-off configurations (channel and drawn core), the locked limits and the pending list |
-| tests/ | unit tests of the measurement code, their cases and the planted faults |
-| doc/ | the design review table, the notes on design failures, the crossings and the layout-rule notes |
+| tests/ | unit tests of the measurement code, their cases, the planted faults, and the configurations of the crossings and the records |
+| doc/ | the datasheet and its curves, the tester procedure, the design review table, the notes on design failures, the crossings, the records and the layout-rule notes |
 
 ## Bench times
 
