@@ -63,7 +63,6 @@ TRACE = ("time", "v(clk)", "v(sel_sense)", "v(sel_short)", "v(sel_inject)", "v(i
          "v(inp)", "v(inn)")
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no convergence|"
                    r"iteration limit reached|cannot|can't|not found|unable to|unknown model|mismatched", re.I | re.M)
-FIGURE = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.M)
 
 
 class LogicError(Exception):
@@ -238,26 +237,10 @@ def reset_test(folder, rtl=RTL):
     """The reset testbench in Icarus alone; it prints x_outputs and the number of checks."""
     vvp = compile_controller(folder, "kisrail_ctrl_reset_tb", [RESET_BENCH, rtl], "reset")
     log = run(["vvp", "-n", str(vvp)], folder, "reset")
-    found = printed(log, ["x_outputs", "x_checks"])
+    found = model.figures(log, ["x_outputs", "x_checks"])
     if found["x_checks"] < 1:
         raise LogicError("the reset testbench made no check")
     return int(found["x_outputs"])
-
-
-def printed(text, names):
-    found = {}
-    for name, value in FIGURE.findall(text):
-        if name in names:
-            if name in found:
-                raise LogicError(f"{name} is printed twice")
-            try:
-                found[name] = float(value)
-            except ValueError:
-                raise LogicError(f"{name} is not a number: {value}") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise LogicError(f"not printed: {', '.join(missing)}")
-    return found
 
 
 # TRACE

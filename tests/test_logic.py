@@ -11,6 +11,7 @@ CASES = ROOT / "tests" / "cases" / "logic"
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(CASES))
 import logic  # noqa: E402
+import model  # noqa: E402
 import record_trace  # noqa: E402
 
 SLOTS = logic.schedule(record_trace.STEPS)
@@ -123,12 +124,12 @@ def test_expected_output_per_mode():
 
 
 def test_printed_figures():
-    assert logic.printed("x_checks = 624\nx_outputs = 0\n", ["x_outputs", "x_checks"]) == \
+    assert model.figures("x_checks = 624\nx_outputs = 0\n", ["x_outputs", "x_checks"]) == \
         {"x_outputs": 0.0, "x_checks": 624.0}
     for text in ("x_checks = 624\n", "x_checks = 624\nx_outputs = none\n",
                  "x_checks = 624\nx_outputs = 0\nx_outputs = 0\n"):
-        with pytest.raises(logic.LogicError):
-            logic.printed(text, ["x_outputs", "x_checks"])
+        with pytest.raises(model.ModelError):
+            model.figures(text, ["x_outputs", "x_checks"])
 
 
 # RECORDED TRACE
