@@ -120,7 +120,7 @@ the shorted-input reading at 500 uV from the zero-current reading, the gain at 2
 inject step at 1% from 20 times the test-resistor voltage. The tester sees one point of
 supply and temperature, so the trimmed offset also leaves room for the drift that the offset
 budget allows (supply 30 uV, rail 16 uV, temperature 150 uV and the trim current against
-Rin's temperature coefficient 56 uV, in the budgets of the Kisrail architecture). Each limit
+Rin's temperature coefficient 56 uV, from Kisrail architecture, Budgets). Each limit
 is then tightened by the tester's accuracy, 1 mV on one reading of OUT (50 uV at the input)
 and 2 mV on a difference of two (100 uV at the input, or 0.4% of the inject step), plus 0.1%
 for the set input in the gain.
@@ -137,9 +137,10 @@ Inject step S           none            none    2 mV      0.45 to 0.59 V
 
 T has no pin, so the tester cannot read the test-resistor voltage. The inject step error is
 therefore held to its limit in simulation only, by the bench below, and the tester holds S to
-a window. The window spans the step over process at 27 C in the bench (0.4XX V with
-best-case and 0.5645 V with worst-case resistors), widened by 3% at each end for the mismatch
-of the gain and the test current and by the tester's 2 mV.
+a window. The window spans the step over process at 27 C in the bench (0.4686 V with
+best-case and 0.5645 V with worst-case resistors), widened at each end by an allowance of 3%
+for the gain's 2% and the mismatch of the test current, and by the tester's 2 mV, and then
+rounded outward.
 
 What each step catches
 ----------------------
@@ -147,18 +148,18 @@ What each step catches
 ==================  ======================================================================
 Step                Catches
 ==================  ======================================================================
-Offset              the offset before trim, a short switch that does not close (REFIN
-                    floats), a sense switch stuck closed (the reading follows the input), a
+Offset              the offset before trim, a short switch that does not close, a
                     controller that does not reach short mode
 Sense gain          a wrong Rout, Rin or buffer gain, a controller that does not return to
                     sense mode on reset, a sense switch that does not close
 Trimmed offset      a trim DAC bit that the code uses and that is stuck or wrongly weighted,
-                    an open TRIM pin, a part outside the trim range
-Input independence  a sense switch that leaks or stays partly on in short mode, leakage from
-                    INN into REFIN
+                    a part outside the trim range
+Input independence  a sense switch that leaks or stays on in short mode, leakage from INN
+                    into REFIN
 Inject              no test current (inj_en stuck or the sink open), an inject switch that
-                    does not close, a wrong Rtest; in simulation also a wrong Rout, Rin or
-                    buffer gain, through the inject step error
+                    does not close, a test current or Rtest far from nominal, and in
+                    simulation also a wrong Rout, Rin or buffer gain through the inject step
+                    error
 ==================  ======================================================================
 
 Of these, only the wrong Rout has been simulated, as the planted fault below.
@@ -176,35 +177,43 @@ from the flow above in these points:
 - The differential comes from 2.5 A and 5 A in the bench's shunt.
 - A bench current across Rref stands in for a part with +1.2 mV of input offset, so the code
   lands away from 16.
-- The trim code is applied by running the flow again from reset at the new code, which is
-  what steps 3 and 4 do on the tester, with the sense reading taken before the burst into short
-  mode.
-- Each reading is the mean over 100 ns (40 ns in sense) and starts 1.1 us after the select
-  rose, not 10 us. A longer exploratory run of the same flow at tt held OUT within 5 uV of its
-  final value 0.8 us after each select.
+- Each code is applied by running the flow again from reset at that code, which is what steps
+  3 to 5 do on the tester.
+- Each reading is the mean over 100 ns (40 ns in sense) and starts about 1 us after the select
+  rose or the input moved, not 10 us. A longer exploratory run of the same flow at tt held OUT
+  within 5 uV of its final value 0.8 us after each select.
 - TM0 moves 10 ns after TM1, because ngspice stopped with a timestep too small where two pins
   switched together.
 - It also reads the test-resistor voltage V(INP) - V(T) and prints the inject step error.
+- It ends with the inject reading, so the release burst of step 8 is not simulated.
 
-The figures below come from ``signoff sim`` of that bench at tt (27 C, 3.3 V, typical
-passives), and at ss and ff at 27 C and 3.3 V with worst-case and best-case passives for the
-window, with ``--samples 0``. The fault column is the same run at tt with the planted layout
-fault in which the first Rout row of the drawn core leaves two units off the string, so Rout
-is drawn as 8 units (``tests/faults/rout_strap_skips_units.patch``, applied to a copy,
-followed by ``make layout``).
+The figures below come from ``signoff sim`` of that bench with ``--samples 0`` at tt (27 C,
+3.3 V, typical passives), and for the window at ss and ff at 27 C and 3.3 V with worst-case
+and best-case passives, two corners that the project adds for this run only. The fault column
+is the run at tt with the planted layout fault in which the first Rout row of the drawn core
+leaves two units off the string, so Rout is drawn as 8 units
+(``tests/faults/rout_strap_skips_units.patch``, applied to a copy of the project, followed by
+``make layout``).
 
-======================  ============  ========  ========  ============
-Figure                  tt            ss, 27 C  ff, 27 C  tt, fault
-======================  ============  ========  ========  ============
-Offset before trim      1227.2 uV     1363.2    XX        980.68
-Trim code               11            11        XX        12
-Sense gain error        XX %          XX        XX        XX
-Trimmed offset          49.63 uV      34.60     XX        162.67
-Input independence      0.005 uV      0         XX        0.01
-Inject step S           0.51663 V     0.56447   XX        0.4137
-Test-resistor voltage   25.805 mV     28.205    XX        25.805
-Inject step error       0.105 %       0.065     XX        19.84
-======================  ============  ========  ========  ============
+========================  =========  =========  =========  =========
+Figure                    tt         ss, 27 C   ff, 27 C   tt, fault
+========================  =========  =========  =========  =========
+Offset before trim (uV)   1227.2     1363.2     1090.4     980.68
+First code                11         11         12         12
+DAC step (uV)             255.36     279.55     231.12     204.50
+Code                      11         11         11         11
+Sense gain error (%)      0.104      0.062      0.152      19.84
+Trimmed offset (uV)       49.63      34.60      65.19      41.83
+Input independence (uV)   0.005      0          0.01       0.005
+Inject step S (V)         0.51663    0.56447    0.46861    0.41370
+Test-resistor voltage     25.805 mV  28.205 mV  23.395 mV  25.805 mV
+Inject step error (%)     0.105      0.065      0.150      19.84
+========================  =========  =========  =========  =========
 
-The fault fails the inject step error (19.84% against 0.6%) and the sense gain error, and its
-step of 0.414 V falls under the window. One run of the bench at tt takes about 3.3 CPU-minutes.
+Every reading saw the mode that it expected. With the nominal step alone, the part at ff and
+27 C would have kept code 12 and read 165.9 uV after trim, close to its 198 uV limit, which is
+why the code is refined. The fault misses the sense gain error and the inject step error by
+more than 19%, and its step falls under the window.
+
+One run at tt took 183 CPU-seconds. A run whose code is refined runs the second pass twice,
+and took 298 CPU-seconds at ff and 27 C and 386 with the fault.
