@@ -69,8 +69,8 @@ capacitance-only extraction of its layout and the other blocks as schematics wit
 areas and estimated wire loads. Min and max are over the four corners of the table below,
 both rail ends where the bench takes them, and mismatch where a sample count is given. Typ is
 the tt corner. Unless a row names another run, the figures are those of ``signoff run
-signoff/kisrail.toml`` in ``.ci/run`` on a clean clone of commit 77e25ac (2026-12-25); the
-circuits have not changed since.
+signoff/kisrail.toml`` in ``.ci/run`` on a clean clone of commit aee7673 (2026-12-25, 22:54
+UTC).
 
 ========  =======  =========  ========  ======  ======  =======
 Corner    Process  VDD (V)    Temp (C)  Rail    VDDD    Passives
@@ -310,7 +310,7 @@ after the last change of TM, the sixth covering a change too close to an edge. T
 then stop, since the outputs are registers. The test current is switched on at the start of
 the break when inject is entered and off after the break when it is left, so it is settled
 when SW_inject closes. The injected voltage is 2.5 uA into Rtest (10 kOhm), 23.4 to 28.4 mV
-over the corners (model fit, ``signoff sim`` of ``model``), and the inject row compares the
+over the corners (the model bench's fit), and the inject row compares the
 step with 20 times the simulated V(INP) - V(T), not with 25 mV.
 
 After a mode change OUT is back within 0.5 mV input-referred in 0.182 us at tt with a 50 MHz
@@ -343,13 +343,13 @@ so short reads zero, inject reads the test voltage and a break holds the last re
 the buffer's gain and divider current, the OTA's open-loop gain and pole, the step of the
 core, the buffer's closed-loop pole, the test current and Rtest, and the channel's offset,
 supply current and supply rejection at zero current), and compares its gain with the
-transistors' gain at the same corner. In ``signoff sim`` at the four corners (2026-12-25) the
-model's gain was within 0.059 % to 0.101 % of the transistors', against a limit of 1 %.
+transistors' gain at the same corner. In the same ``signoff run`` the model's gain was within
+0.063 % to 0.105 % of the transistors', against a limit of 1 %.
 
 ========================  ==========  ==========  ==========  ==========
 Fitted at                 tt          ss_cold     ss_hot      ff_cold
 ========================  ==========  ==========  ==========  ==========
-Gain error (%)            0.074       0.101       0.059       0.084
+Gain error (%)            0.079       0.105       0.063       0.089
 Core gain (V/V)           4.995       4.994       4.996       4.995
 Rout (kOhm)               10.04       10.95       11.16       9.03
 OTA open-loop gain (dB)   97.6        99.2        96.2        98.2
@@ -366,5 +366,5 @@ the worst of the psrr bench, which is at trim codes 0 and 31.
 The controller (``rtl/kisrail_ctrl.sv``) is synthesised to kit cells for the transistor
 benches, and taken through the kit's stock OpenROAD flow at 50 MHz by ``scripts/flow.py``
 (``make flow``), at the slow and fast corners with a 5 % derate: worst setup slack 14.57 ns,
-worst hold slack 0.110 ns and no routing violation (``signoff sim`` of ``flow``,
-2026-12-25). The routed controller is not committed.
+worst hold slack 0.110 ns and no routing violation (the same ``signoff run``). The routed
+controller is not committed.

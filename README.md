@@ -43,15 +43,16 @@ load side (sense), its supply side (short) and the foot of an on-chip test resis
 
 ## Results
 
-The figures below come from one run of .ci/run on a clean clone of commit 2b88bce with an
-empty HOME (2026-12-25, 20:32 UTC), that is `signoff run` on both configurations. The core is
+The figures below come from one run of .ci/run on a clean clone of commit aee7673 with an
+empty HOME (2026-12-25, 22:54 UTC), that is `signoff run` on both configurations. The core is
 simulated as the capacitance-only extraction of its drawn layout in every row, and the other
 blocks as schematics with junction areas and estimated wire loads, with the controller as kit
 standard cells. The corners are tt, ss_cold, ss_hot and ff_cold, both rail ends where a row
 asks for them, and 20 mismatch samples for gain and offset. The worst value is given with the
-corner where it fell. The run ended in SIGNOFF OPEN for the channel (the six rows of the
-model, the controller's bench and its flow have no bench yet) and SIGNOFF PASS for the drawn
-core.
+corner where it fell. The run ended in SIGNOFF PASS for the channel and for the drawn core.
+The stretch row of noise is printed as missed and gates nothing. Every figure that the earlier
+runs of commits 2b88bce and 77e25ac gave is the same in this run, since the circuits have not
+changed.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -85,10 +86,32 @@ core.
 | recovery after every mode transition and reset, 50 MHz (own row) | 2 us | 0.182 us | tt | met |
 | short error at a trim edge (own row) | 500 uV | 0.95 uV | tt (tt, ss_hot) | met |
 | inject step error at a trim edge (own row) | 1 % | 0.105 % | tt (tt, ss_hot) | met |
+| model gain against the transistors | 1 % | 0.105 % | ss_cold | met |
+| controller bench failures (RTL in Icarus around the fitted model) | 0 | 0 | tt | met |
+| unknown outputs after reset (Icarus) | 0 | 0 | tt | met |
+| setup slack of the routed controller, slow and fast, 5% derate | 0 ns | 14.57 ns | flow (slow corner) | met |
+| hold slack of the routed controller, slow and fast, 5% derate | 0 ns | 0.110 ns | flow (fast corner) | met |
+| violations after detailed routing | 0 | 0 | flow | met |
+| tester: short reading after trim (own row) | 198 uV | 49.6 uV | tt | met |
+| tester: short reading, 2.5 A to 5 A (own row) | 400 uV | 0.005 uV | tt | met |
+| tester: inject step error (own row) | 0.6 % | 0.105 % | tt | met |
+| tester: sense gain error (own row) | 1.5 % | 0.104 % | tt | met |
+| tester: inject step window (own row) | 0.45 to 0.59 V | 0.517 V | tt | met |
 
 The rows inject and short hold each test mode by presetting the controller's registers with
 the clock stopped, and the transitions bench enters every mode through the clock and the
-break. Its row runs at 50 MHz and tt in CI, since each run takes about 8 CPU-minutes.
+break. Its row runs at 50 MHz and tt in CI, since each run takes about 8 CPU-minutes. The
+tester bench runs the production procedure of doc/tester_procedure.rst once at tt, clocking
+the controller through each mode change.
+
+The model's row compares the gain of model/kisrail.va, fitted at each corner from block runs,
+with the transistors' gain at the same corner (0.063 % to 0.105 %). The controller's rows come
+from the RTL in Icarus, not from a netlist, and the flow's rows from the kit's stock OpenROAD
+flow at its slow and fast Liberty corners. The four planted faults were each caught: the
+buffer's divider one unit short by gain_typical (17.53 V/V), the buffer's Miller capacitor at
+half size by pm_buffer (44.99 deg at ff_cold), a mode change with no break by logic_bench (44
+failures) and the Rout serpentine of the layout started at the wrong end by tester_inject
+(19.84 %), as well as by LVS in the core's configuration.
 
 The drawn core alone (configuration kisrail_core, extracted) has zero DRC errors, 86 devices
 and 11 ports matching in LVS, 1119 fF of wiring, and the own rule script finds no LU.b or
@@ -204,33 +227,38 @@ there if it is missing. Every package that was asked for was served.
 
 ## Bench times
 
-Each run's time was read from its run folder in the .ci/run above, where every ngspice process
-runs on one thread, and added up over the runs that the rows ask for. The whole .ci/run took
-116.0 CPU-minutes (6877 s user and 83 s system, measured by /usr/bin/time around it) and
-20.5 minutes on 8 cores, of which 19.6 minutes were the channel's rows. A second .ci/run on a clean clone of
-commit 77e25ac (21:00 UTC, text changes only) took 122.4 CPU-minutes and 22.0 minutes, with
-the same verdicts.
+Each run's time was read from its run folder in the .ci/run above (the time between its first
+and last file), where every ngspice process runs on one thread, and added up over the runs
+that the rows ask for. The flow runs OpenROAD on 2 threads. The whole .ci/run took 140.5
+CPU-minutes (8325 s user and 107 s system, measured by /usr/bin/time around it) and 29.7
+minutes on 8 cores, of which 22.3 minutes were the channel's rows and 6.5 minutes its four
+planted faults. On a machine of 2 cores the same CPU time needs about 70 minutes, over the
+30 minutes that CI aims at.
 
 | Bench | One run at tt (s) | Runs | CPU (min) |
 |---|---|---|---|
-| trim | 36 (one sample) | 60 | 35.6 |
-| startup | 204 | 4 | 13.4 |
-| dc | 5 | 161 | 12.8 |
-| testmode | 48 | 8 | 7.6 |
-| transitions | 450 | 1 | 7.5 |
-| channel | 42 | 9 | 6.5 |
-| sequence | 63 | 4 | 4.7 |
-| vddd | 56 | 4 | 4.0 |
-| testedge | 105 | 2 | 3.7 |
-| preset | 110 | 2 | 3.7 |
-| loop | 47 | 4 | 3.1 |
-| psrr | 24 | 8 | 3.1 |
-| settle | 21 | 8 | 2.8 |
-| cmrr | 13 | 8 | 1.7 |
-| idd | 92 | 1 | 1.5 |
+| trim | 35 (one sample) | 60 | 36.5 |
+| startup | 221 | 4 | 14.9 |
+| dc | 5 | 161 | 12.6 |
+| transitions | 520 | 1 | 8.7 |
+| testmode | 60 | 8 | 8.0 |
+| channel | 51 | 9 | 7.5 |
+| sequence | 91 | 4 | 6.1 |
+| vddd | 80 | 4 | 5.3 |
+| testedge | 111 | 2 | 4.0 |
+| preset | 118 | 2 | 3.8 |
+| loop | 49 | 4 | 3.3 |
+| tester | 195 | 1 | 3.2 |
+| psrr | 23 | 8 | 3.0 |
+| settle | 20 | 8 | 2.7 |
+| idd | 111 | 1 | 1.9 |
+| model | 25 | 4 | 1.7 |
+| cmrr | 12 | 8 | 1.6 |
+| ota | 20 | 4 | 1.4 |
 | buffer | 19 | 4 | 1.3 |
-| ota | 18 | 4 | 1.2 |
-| cin | 5 | 4 | 0.3 |
+| flow | 60 (2 threads) | 1 | 1.0 |
+| cin | 5 | 4 | 0.4 |
+| logic | 20 | 1 | 0.3 |
 | noise | 5 | 1 | 0.1 |
 
 Most operating points start from benches/nodeset.spice (make nodeset), whose trim-latch values
