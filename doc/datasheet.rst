@@ -240,9 +240,9 @@ ff_cold   ff       3.6        -20       1.32    1.32    bcs
      - 2
      - us
 
-The input noise misses its stretch goal by 1.8 uVrms. The OTA's input pair and folding sinks
-and the buffer's sinks, loads and lower feedback resistors dominate, and the remedies cost
-node A's capacitance, the buffer's VREF current or a redesign of the buffer.
+The input noise misses its stretch goal by 1.8 uVrms. The core's OTA gives about 16.6 uVrms,
+the buffer 9.1 uVrms and the resistors of the transfer most of the rest. Even a silent buffer
+would leave 19.8 uVrms, so the goal needs a quieter OTA in the drawn core.
 
 Typical curves
 --------------

@@ -217,7 +217,8 @@ stands in ``signoff/pending``.
      - Not changed. The OTA's input pair and folding sinks and the buffer's
        sinks, loads and lower feedback resistors dominate, and each remedy costs
        node A's capacitance, the buffer's VREF current or a redesign of the
-       buffer.
+       buffer. Three attempts on the buffer alone reached 20.06 uVrms at best,
+       at four times its current (``doc/failures.rst``).
      - ``noise`` (stretch row).
    * - RV4
      - The whole run took about 177 CPU-minutes before the drawn core.

@@ -184,3 +184,30 @@ Model's held reference lagged the rail
   let the solver's shunt to ground (rshunt, 1 pS) pull REFIN to 0 V at an operating point
   with every select low, so OUT read about 24 V there. The leakage to INN is now 10 nS,
   10^4 times that shunt. The record gives 7.3 uV at tt.
+
+Input noise over the stretch goal
+---------------------------------
+
+- Seen in ``noise`` (tt): 21.81 uVrms from 1 kHz to 1 MHz, input-referred, against the
+  stretch goal of 20 uVrms.
+- Contributors, from the same deck with ngspice's per-device noise summary (one run at tt,
+  outside CI): the drawn core's devices give 16.6 uVrms (the OTA's input pair, folding sinks
+  and loads, about 3.5 uVrms each), the buffer's devices 9.1 uVrms (input pair, sinks and loads,
+  3.6 to 3.8 uVrms each), the bias block 3.3, the DAC 2.4 and the switches 2.2 uVrms. The
+  summary names no rppd resistor, and the 9.9 uVrms left over is taken to be Rin, Rref and
+  Rout (the budget gives them 8.6 uVrms), whose values are set by the transfer.
+- Attempts, each on the buffer alone, since the core is drawn (``noise`` and ``buffer`` at tt,
+  in a copy of the tree, none adopted):
+
+  1. The buffer's tail, input pair, folding sinks, loads and cascodes at twice their width,
+     so twice the current: 20.86 uVrms, and the buffer's phase margin fell to 49.2 deg.
+  2. The same with the feedback string halved to 100 kOhm and the Miller capacitor at 1.4
+     times its area: 20.56 uVrms at 66.6 deg.
+  3. Those devices at four times their width, the string halved and the Miller capacitor at
+     twice its area: 20.06 uVrms at 56.3 deg, with the supply current up from 192 to 267 uA
+     and twice the current returned into VREF.
+
+- Cause: with the buffer's share gone entirely the total would be 19.8 uVrms, so the goal
+  needs the OTA of the drawn core to be quieter (a wider input pair and quieter folding sinks,
+  which add to node A's capacitance) or a redesigned buffer. The design is unchanged, and the
+  row stays printed as missed at 21.81 uVrms.
