@@ -232,8 +232,9 @@ and last file), where every ngspice process runs on one thread, and added up ove
 that the rows ask for. The flow runs OpenROAD on 2 threads. The whole .ci/run took 140.5
 CPU-minutes (8325 s user and 107 s system, measured by /usr/bin/time around it) and 29.7
 minutes on 8 cores, of which 22.3 minutes were the channel's rows and 6.5 minutes its four
-planted faults. On a machine of 2 cores the same CPU time needs about 70 minutes, over the
-30 minutes that CI aims at.
+planted faults. A second .ci/run on a clean clone of commit ea3690f (23:35 UTC, text changes
+only) gave the same figures and verdicts in 135.1 CPU-minutes and 27.8 minutes. On a machine
+of 2 cores the same CPU time needs about 70 minutes, over the 30 minutes that CI aims at.
 
 | Bench | One run at tt (s) | Runs | CPU (min) |
 |---|---|---|---|
