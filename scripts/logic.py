@@ -179,16 +179,8 @@ def logic_lines(vvp):
 
 
 def deck(osdi, vvp, parameters, slots):
-    header = os.environ.get("SIGNOFF_HEADER")
-    if not header:
-        raise LogicError("SIGNOFF_HEADER is not set")
     return "\n".join([
-        "Kisrail controller around the channel model",
-        ".control", f"pre_osdi {Path(osdi).resolve()}", ".endc",
-        f".include {header}",
-        *model.bench_sources(),
-        model.model_card(parameters, "kisrail_fitted"),
-        "nmodel VDD 0 INP INN VREF OUT sel_sense sel_short sel_inject inj_en kisrail_fitted",
+        *model.model_head(osdi, parameters, "Kisrail controller around the channel model"),
         *stimulus(slots),
         *logic_lines(vvp),
         ".control",

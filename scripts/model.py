@@ -10,7 +10,6 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "kisrail.va"
 MODULE = "kisrail_model"
-REFERENCE = 0.3                  # V, the bench's VREF source
 LOW, HIGH = 0.005, 0.045         # V across the shunt, 10% and 90% of full scale
 LOADS = (0.5, 4.5)               # A in the 10 mOhm shunt, the same points
 MID_LOW, MID_HIGH = 0.025, 0.225 # V of MID above VREF at those points
@@ -19,6 +18,8 @@ TEST_CURRENT_HOLD = 0.025        # V below the rail at which T is held in the bi
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no convergence|"
                    r"iteration limit reached|argument out of range", re.I | re.M)
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.M)
+QUIET_SOURCES = ("vcm rail_stim rail_source dc 0", "vps vdd_stim vdd_source dc 0", "vpsd vddd_stim vddd_source dc 0",
+                 "vclk clk_drive 0 dc 0", "vrst rst_drive 0 dc 0", "vtm1 tm1_drive 0 dc 0", "vtm0 tm0_drive 0 dc 0")
 
 
 class ModelError(Exception):
@@ -26,16 +27,6 @@ class ModelError(Exception):
 
 
 # FITTING
-
-def slope(x, y):
-    """Slope between the two points of a sweep."""
-    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
-    if x.shape != (2,) or y.shape != (2,):
-        raise ModelError("a slope needs exactly two points")
-    if x[1] == x[0]:
-        raise ModelError("a slope needs two distinct points")
-    return float((y[1] - y[0]) / (x[1] - x[0]))
-
 
 def _response(freq, magnitude):
     freq, magnitude = np.asarray(freq, dtype=float), np.abs(np.asarray(magnitude)).astype(float)
@@ -344,8 +335,8 @@ def run_channel_gain(folder):
 
 def rejection(output_dc, freq, output_ac, gain):
     """Signed input-referred error per volt at DC, and the zero where it rises."""
-    size, zero = fit_zero(freq, np.abs(output_ac) / gain)
-    return output_dc / gain, size, zero
+    _, zero = fit_zero(freq, np.abs(output_ac) / gain)
+    return output_dc / gain, zero
 
 
 def fit(folder):
@@ -368,9 +359,8 @@ def fit_with_figures(folder):
     moving = time >= 100e-9 + 2e-9
     _, _, core_tau = fit_step(time[moving], step[moving])
     _, buffer_pole = fit_pole(buffer_freq, buffer_closed)
-    rail_error, rail_size, rail_zero = rejection(core["rail_output_v"] / 0.1, rail_freq, rail_output, core_gain)
-    supply_error, supply_size, supply_zero = rejection(supply["supply_output_v"] / 0.1, supply_freq,
-                                                       supply_output, gain)
+    rail_error, rail_zero = rejection(core["rail_output_v"] / 0.1, rail_freq, rail_output, core_gain)
+    supply_error, supply_zero = rejection(supply["supply_output_v"] / 0.1, supply_freq, supply_output, gain)
     # One pole with the summed time constants of the two loops.
     tau = core_tau + 1.0 / (2 * np.pi * buffer_pole)
     parameters = {
@@ -427,13 +417,16 @@ def compile_model(folder):
     return target
 
 
-def model_lines(osdi, parameters, title):
-    """A deck head with the model in the bench's sources, in sense mode."""
-    return [title, ".control", f"pre_osdi {osdi}", ".endc", *header_only(), *bench_sources(),
+def model_head(osdi, parameters, title):
+    """A deck head with the fitted model in the bench's sources, before any stimulus."""
+    return [title, ".control", f"pre_osdi {Path(osdi).resolve()}", ".endc", *header_only(), *bench_sources(),
             model_card(parameters, "kisrail_fitted"),
-            "nmodel VDD 0 INP INN VREF OUT sel_sense sel_short sel_inject inj_en kisrail_fitted",
-            "vcm rail_stim rail_source dc 0", "vps vdd_stim vdd_source dc 0", "vpsd vddd_stim vddd_source dc 0",
-            "vclk clk_drive 0 dc 0", "vrst rst_drive 0 dc 0", "vtm1 tm1_drive 0 dc 0", "vtm0 tm0_drive 0 dc 0"]
+            "nmodel VDD 0 INP INN VREF OUT sel_sense sel_short sel_inject inj_en kisrail_fitted"]
+
+
+def quiet_sources(*driven):
+    """The bench's stimulus sources at rest, less those that a deck drives itself."""
+    return [line for line in QUIET_SOURCES if line.split()[0] not in driven]
 
 
 def header_only():
@@ -444,7 +437,7 @@ def header_only():
 
 
 def run_model_gain(folder, osdi, parameters):
-    lines = model_lines(osdi, parameters, "Kisrail model gain") + [
+    lines = model_head(osdi, parameters, "Kisrail model gain") + quiet_sources() + [
         "vsense sel_sense 0 dc {vddd}", "vshort sel_short 0 dc 0", "vinject sel_inject 0 dc 0",
         "venable inj_en 0 dc 0",
         f"iload shunt_lo 0 dc {LOADS[0]}",

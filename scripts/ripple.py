@@ -67,9 +67,8 @@ def main():
         parameters = model.fit(folder)
         osdi = model.compile_model(folder)
         times, levels, edges = load_pattern()
-        lines = model.model_lines(osdi, parameters, "Kisrail switching load with rail ripple, model")
-        lines = [line for line in lines if not line.startswith("vcm ")]
-        lines += [f"vcm rail_stim rail_noise dc 0 sin(0 {RIPPLE[0][0]} {RIPPLE[0][1]})",
+        lines = model.model_head(osdi, parameters, "Kisrail switching load with rail ripple, model")
+        lines += model.quiet_sources("vcm") + [f"vcm rail_stim rail_noise dc 0 sin(0 {RIPPLE[0][0]} {RIPPLE[0][1]})",
                   f"vcm2 rail_noise rail_source dc 0 sin(0 {RIPPLE[1][0]} {RIPPLE[1][1]})",
                   "vsense sel_sense 0 dc {vddd}", "vshort sel_short 0 dc 0", "vinject sel_inject 0 dc 0",
                   "venable inj_en 0 dc 0",

@@ -122,21 +122,6 @@ def test_step_refuses_a_flat_or_garbled_record():
         model.fit_step(time[:5], np.ones(5))
 
 
-# SLOPE
-
-def test_slope_in_both_orders():
-    assert model.slope([0.005, 0.045], [0.4, 1.2]) == pytest.approx(20.0)
-    assert model.slope([0.045, 0.005], [1.2, 0.4]) == pytest.approx(20.0)
-    assert model.slope([0.005, 0.045], [1.2, 0.4]) == pytest.approx(-20.0)
-
-
-def test_slope_refuses_bad_points():
-    with pytest.raises(model.ModelError):
-        model.slope([0.005, 0.005], [0.4, 1.2])
-    with pytest.raises(model.ModelError):
-        model.slope([0.005], [0.4])
-
-
 # NGSPICE OUTPUT
 
 def test_printed_figures():
