@@ -188,8 +188,8 @@ Model's held reference lagged the rail
 Input noise over the stretch goal
 ---------------------------------
 
-- Seen in ``noise`` (tt): 21.81 uVrms from 1 kHz to 1 MHz, input-referred, against the
-  stretch goal of 20 uVrms.
+- Seen in ``noise`` (tt, transistors with the core extracted): 21.81 uVrms from 1 kHz to
+  1 MHz, input-referred, against the stretch goal of 20 uVrms.
 - Contributors, from the same deck with ngspice's per-device noise summary (one run at tt,
   outside CI): the drawn core's devices give 16.6 uVrms (the OTA's input pair, folding sinks
   and loads, about 3.5 uVrms each), the buffer's devices 9.1 uVrms (input pair, sinks and loads,
@@ -197,7 +197,7 @@ Input noise over the stretch goal
   summary names no rppd resistor, and the 9.9 uVrms left over is taken to be Rin, Rref and
   Rout (the budget gives them 8.6 uVrms), whose values are set by the transfer.
 - Attempts, each on the buffer alone, since the core is drawn (``noise`` and ``buffer`` at tt,
-  in a copy of the tree, none adopted):
+  transistors with the core extracted, in a copy of the tree, none adopted):
 
   1. The buffer's tail, input pair, folding sinks, loads and cascodes at twice their width,
      so twice the current: 20.86 uVrms, and the buffer's phase margin fell to 49.2 deg.

@@ -1,6 +1,8 @@
+import functools
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -19,8 +21,16 @@ INTO_INJECT, OUT_OF_INJECT = SLOTS
 HIGH = record_trace.VDDD
 
 
+@functools.lru_cache(maxsize=1)
+def trace_file():
+    """One co-simulation into inject and out of it, recorded once for every test that edits it."""
+    folder = Path(tempfile.mkdtemp(prefix="kisrail_logic_"))
+    record_trace.record(folder)
+    return folder / "trace.txt"
+
+
 def recorded():
-    return logic.read_trace(record_trace.TRACE)
+    return logic.read_trace(trace_file())
 
 
 def failures(trace, parameters=record_trace.PARAMETERS):
@@ -257,7 +267,7 @@ def test_read_trace_refuses_bad_files(tmp_path):
 
 
 def test_cut_recorded_file_is_refused(tmp_path):
-    lines = record_trace.TRACE.read_text().splitlines()
+    lines = trace_file().read_text().splitlines()
     cut = write(tmp_path / "cut.txt", "\n".join(lines[:-1] + [lines[-1][:30]]) + "\n")
     with pytest.raises(logic.LogicError):
         logic.read_trace(cut)

@@ -1,9 +1,6 @@
-#!/usr/bin/env python3
-"""Records inject_exit.txt, the co-simulation trace that tests/test_logic.py reads."""
+"""Records the co-simulation trace, into inject and out of it, that tests/test_logic.py reads."""
 import os
-import shutil
 import sys
-import tempfile
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -14,7 +11,6 @@ import model  # noqa: E402
 STEPS = (("tm", 2), ("tm", 0))     # into inject and out of it
 PARAMETERS = {"gain": 20.0, "offset": 0.0, "test_voltage": 0.025, "pole": 1.0e6}   # the model's defaults
 VDDD = 1.2
-TRACE = HERE / "inject_exit.txt"
 
 
 def record(folder, rtl=logic.RTL):
@@ -28,9 +24,3 @@ def record(folder, rtl=logic.RTL):
             del os.environ["SIGNOFF_HEADER"]
         else:
             os.environ["SIGNOFF_HEADER"] = before
-
-
-if __name__ == "__main__":
-    with tempfile.TemporaryDirectory() as folder:
-        record(folder)
-        shutil.copy(Path(folder) / "trace.txt", TRACE)
