@@ -233,8 +233,14 @@ that the rows ask for. The flow runs OpenROAD on 2 threads. The whole .ci/run to
 CPU-minutes (8325 s user and 107 s system, measured by /usr/bin/time around it) and 29.7
 minutes on 8 cores, of which 22.3 minutes were the channel's rows and 6.5 minutes its four
 planted faults. A second .ci/run on a clean clone of commit ea3690f (23:35 UTC, text changes
-only) gave the same figures and verdicts in 135.1 CPU-minutes and 27.8 minutes. On a machine
-of 2 cores the same CPU time needs about 70 minutes, over the 30 minutes that CI aims at.
+only) gave the same figures and verdicts in 135.1 CPU-minutes and 27.8 minutes. A third, on
+commit 500c5a6 (2026-12-26, 00:15 UTC, after the model's deck head was shared between the
+model, ripple and logic benches and the logic tests began to record their trace at run time),
+again gave the same figures and verdicts, but took 150.6 CPU-minutes (8925 s user and 114 s
+system) and 32.0 minutes. Its benches took 7 % longer each, trim 11 %, for the same work, so
+the machine was slower during that run. That run is over the 150 CPU-minutes allowed, and the
+item stands in signoff/pending. On a machine of 2 cores the same CPU time needs 70 to 75
+minutes, over the 30 minutes that CI aims at.
 
 | Bench | One run at tt (s) | Runs | CPU (min) |
 |---|---|---|---|
