@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "layout"))
 import kit_rules  # noqa: E402
 
 RULES = {rule.name: rule for rule in kit_rules.WIDE_RULES}
@@ -93,7 +93,7 @@ def test_clean_block_passes(tmp_path):
 
 def test_cli_prints_figures(tmp_path):
     path = lub_layout(tmp_path, (30, 0, 32, 2))
-    result = subprocess.run([sys.executable, str(ROOT / "scripts/kit_rules.py"), str(path), "block"],
+    result = subprocess.run([sys.executable, str(ROOT / "layout/kit_rules.py"), str(path), "block"],
                             capture_output=True, text=True, check=False)
     assert result.returncode == 0, result.stderr
     lines = dict(line.split(" = ") for line in result.stdout.splitlines())
@@ -107,7 +107,7 @@ def test_cli_under_signoff_measures_only_the_run_circuit(tmp_path, subcircuit, c
     path = lub_layout(tmp_path, (5, 0, 7, 2))
     netlist = tmp_path / "cells.spice"
     netlist.write_text(f"* cells\n.subckt {subcircuit} A B\nR1 A B 1k\n.ends {subcircuit}\n")
-    result = subprocess.run([sys.executable, str(ROOT / "scripts/kit_rules.py"), str(path), "block"],
+    result = subprocess.run([sys.executable, str(ROOT / "layout/kit_rules.py"), str(path), "block"],
                             capture_output=True, text=True, check=False,
                             env={**os.environ, "SIGNOFF_NETLIST": str(netlist)})
     assert result.returncode == code
@@ -209,7 +209,7 @@ def test_topmetal2_inductor_exempt(tmp_path):
 
 # INPUTS THAT MUST FAIL
 def run_cli(*args):
-    return subprocess.run([sys.executable, str(ROOT / "scripts/kit_rules.py"), *map(str, args)],
+    return subprocess.run([sys.executable, str(ROOT / "layout/kit_rules.py"), *map(str, args)],
                           capture_output=True, text=True, check=False)
 
 

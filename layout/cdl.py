@@ -202,7 +202,7 @@ def cdl_text(schematic, ties_path):
     top = top_circuit(subcircuits)
     maps = body_maps(subcircuits, top, ties)
 
-    lines = [f"* Written by scripts/core_cdl.py from {schematic} and {ties_path}. Do not edit."]
+    lines = [f"* Written by layout/cdl.py from {schematic} and {ties_path}. Do not edit."]
     devices = left_out = 0
     for name, subcircuit in subcircuits.items():
         if name not in maps:
@@ -227,7 +227,7 @@ def cdl_text(schematic, ties_path):
 
 def main(argv):
     if len(argv) not in (1, 3, 4):
-        print("usage: core_cdl.py [SCHEMATIC OUTPUT [TIES]]", file=sys.stderr)
+        print("usage: cdl.py [SCHEMATIC OUTPUT [TIES]]", file=sys.stderr)
         return 2
     schematic, output = (argv[1], argv[2]) if len(argv) >= 3 else (
         "spice/kisrail_core.spice", "build/lvs/kisrail_core.cdl")
@@ -235,7 +235,7 @@ def main(argv):
     try:
         text, devices, tie_count, left_out = cdl_text(schematic, ties)
     except NetlistError as error:
-        print(f"core_cdl: {error}", file=sys.stderr)
+        print(f"cdl: {error}", file=sys.stderr)
         return 1
 
     output = Path(output)

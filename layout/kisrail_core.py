@@ -1,6 +1,10 @@
 import os
+import sys
 
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import draw  # noqa: E402
 
 # DEVICE SIZES
 # One entry for each drawn PCell: model, w, l, ng. Split devices list each part.
@@ -28,74 +32,16 @@ SIZES = {
     "comp": ("cmim", "18u", "18u"),
 }
 
-# LAYERS
-LAYERS = {
-    "GatPoly": (5, 0), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
-    "TopMetal1": (126, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
-    "Metal1.label": (8, 25), "Metal2.label": (10, 25), "Metal3.label": (30, 25),
-}
-SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5": 0.21, "TopMetal1": 1.64, "GatPoly": 0.18}
-WIRE = 0.3
 TRACK_PITCH = 0.8
 
-layout = pya.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("kisrail_core")
-index = {name: layout.layer(*number) for name, number in LAYERS.items()}
-drawn = {}  # (layer, net): Region, for the wiring check at the end
-
-
-def dbox(x1, y1, x2, y2):
-    return pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-
-
-def rect(layer, x1, y1, x2, y2, net=None):
-    shape = dbox(x1, y1, x2, y2)
-    top.shapes(index[layer]).insert(shape)
-    if net is not None:
-        drawn.setdefault((layer, net), pya.Region()).insert(pya.Box.from_dbox(shape.transformed(pya.DCplxTrans(1 / layout.dbu))))
-
-
-def label(layer, text, x, y):
-    top.shapes(index[layer + ".label"]).insert(pya.DText(text, x, y))
-
-
-pcells = {}
-
-
-def pcell(name, parameters):
-    key = (name, tuple(sorted(parameters.items())))
-    if key not in pcells:
-        pcells[key] = layout.create_cell(name, "SG13_dev", parameters)
-        if pcells[key] is None:
-            raise RuntimeError(f"the kit has no PCell {name}")
-    return pcells[key]
-
-
-def place(cell, x, y, rotation=0):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, False, x, y)))
-
-
-def via(bottom, upper, x, y, net, columns=1, rows=1):
-    cell = pcell("via_stack", {"b_layer": bottom, "t_layer": upper, "vn_columns": columns, "vn_rows": rows})
-    place(cell, x, y)
-    order = ["GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-    for layer in order[order.index(bottom) + (bottom == "GatPoly"):order.index(upper) + 1]:
-        for shape in cell.shapes(layout.layer(*LAYERS[layer])).each():
-            rect(layer, x + shape.dbbox().left, y + shape.dbbox().bottom, x + shape.dbbox().right, y + shape.dbbox().top, net)
-
-
-def hwire(layer, x1, x2, y, net, width=WIRE):
-    rect(layer, x1, y - width / 2, x2, y + width / 2, net)
-
-
-def vwire(layer, x, y1, y2, net, width=WIRE):
-    rect(layer, x - width / 2, y1, x + width / 2, y2, net)
+sheet = draw.Sheet("kisrail_core")
+layout, top = sheet.layout, sheet.top
+rect, label, hwire, vwire = sheet.rect, sheet.label, sheet.hwire, sheet.vwire
+pcell, place, via = sheet.pcell, sheet.place, sheet.via
 
 
 def metal1_of(cell):
-    return sorted((shape.dbbox() for shape in cell.shapes(layout.layer(8, 0)).each()), key=lambda box: box.left)
+    return sheet.shapes_of(cell, "Metal1")
 
 
 # TRANSISTOR TILE
@@ -527,34 +473,5 @@ for channel, net in (("C0", "MID"), ("C6", "IREFP_OTA"), ("C3", "IREFN_OTA"), ("
     xs = track_x[channel, net]
     label("Metal3", {"tail": "xota_tail"}.get(net, net), (min(xs) + max(xs)) / 2, tracks_y[channel, net])
 
-# WIRING CHECK
-# Drawn wires of different nets must keep their spacing; a clash here is a short or a DRC error.
-clashes = []
-for layer, space in SPACE.items():
-    nets = [(net, region.merged()) for (shape_layer, net), region in drawn.items() if shape_layer == layer]
-    for number, (net, region) in enumerate(nets):
-        grown = region.sized(int(space / layout.dbu / 2) + 1)
-        for other, other_region in nets[number + 1:]:
-            touch = grown & other_region.sized(int(space / layout.dbu / 2) + 1)
-            if not touch.is_empty():
-                box = touch.bbox().to_dtype(layout.dbu)
-                clashes.append(f"{layer}: {net} and {other} near ({box.center().x:.2f}, {box.center().y:.2f})")
-if clashes:
-    raise RuntimeError("wiring clashes:\n" + "\n".join(clashes))
-
 target = globals().get("output", "build/gds/kisrail_core.gds")
-layout.write(target)
-box = top.dbbox()
-print(f"kisrail_core: {box.width():.1f} x {box.height():.1f} um, written to {target}")
-
-# PICTURE
-# Drawn only when asked for (-rd picture=PATH), with the kit's layer colours.
-picture = globals().get("picture")
-if picture:
-    view = pya.LayoutView()
-    view.load_layout(target, True)
-    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image_with_options(picture, 720, int(720 * box.height() / box.width()), 0, 0, 0, pya.DBox(), True)
-    print(f"picture written to {picture}")
+sheet.write(target)

@@ -8,8 +8,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/cdl"
-sys.path.insert(0, str(ROOT / "scripts"))
-import core_cdl  # noqa: E402
+sys.path.insert(0, str(ROOT / "layout"))
+import cdl  # noqa: E402
 import klayout_lvs  # noqa: E402
 
 BODY_NETS = {"VDD", "VSS", "INP"}
@@ -33,7 +33,7 @@ def cdl_lines(text):
 
 
 def test_cdl_known_answer(tmp_path):
-    text, devices, ties, left_out = core_cdl.cdl_text(*case(tmp_path))
+    text, devices, ties, left_out = cdl.cdl_text(*case(tmp_path))
     assert cdl_lines(text) == [
         ".SUBCKT amp VDD VSS IN OUT substrate vdd_well",
         "Min OUT IN VSS substrate sg13_hv_nmos w=4u l=1u ng=2 as=1p ad=1p ps=6u pd=6u",
@@ -57,7 +57,7 @@ def test_cdl_known_answer(tmp_path):
 def test_cdl_without_ties_keeps_bodies(tmp_path):
     schematic, ties = case(tmp_path)
     ties.write_text("* no ties drawn\n")
-    text, _, tie_count, _ = core_cdl.cdl_text(schematic, ties)
+    text, _, tie_count, _ = cdl.cdl_text(schematic, ties)
     lines = cdl_lines(text)
     assert tie_count == 0
     assert "Min OUT IN VSS VSS sg13_hv_nmos w=4u l=1u ng=2 as=1p ad=1p ps=6u pd=6u" in lines
@@ -78,8 +78,8 @@ def test_cdl_without_ties_keeps_bodies(tmp_path):
      "amp is called with other tied nets elsewhere"),
 ])
 def test_cdl_refuses_what_it_cannot_write(tmp_path, edit, message):
-    with pytest.raises(core_cdl.NetlistError, match=re.escape(message)):
-        core_cdl.cdl_text(*case(tmp_path, [edit]))
+    with pytest.raises(cdl.NetlistError, match=re.escape(message)):
+        cdl.cdl_text(*case(tmp_path, [edit]))
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -95,33 +95,33 @@ def test_cdl_refuses_what_it_cannot_write(tmp_path, edit, message):
     (("top.ties", "INP  inp_well", "INP  INP"), "ties INP to itself"),
 ])
 def test_cdl_refuses_a_wrong_tie(tmp_path, edit, message):
-    with pytest.raises(core_cdl.NetlistError, match=re.escape(message)):
-        core_cdl.cdl_text(*case(tmp_path, tie_edits=[edit]))
+    with pytest.raises(cdl.NetlistError, match=re.escape(message)):
+        cdl.cdl_text(*case(tmp_path, tie_edits=[edit]))
 
 
 def test_cdl_missing_ties_fail(tmp_path, capsys):
     schematic, ties = case(tmp_path)
     ties.unlink()
     output = tmp_path / "top.cdl"
-    assert core_cdl.main(["core_cdl.py", str(schematic), str(output)]) == 1
+    assert cdl.main(["cdl.py", str(schematic), str(output)]) == 1
     assert "top.ties: no such file" in capsys.readouterr().err
     assert not output.exists()
 
 
 def test_cdl_missing_schematic_fails(tmp_path):
-    assert core_cdl.main(["core_cdl.py", str(tmp_path / "absent.spice"), str(tmp_path / "out.cdl")]) == 1
+    assert cdl.main(["cdl.py", str(tmp_path / "absent.spice"), str(tmp_path / "out.cdl")]) == 1
 
 
 # THE CORE
 def test_cdl_of_the_core_keeps_every_device_and_tie(tmp_path):
     source = ROOT / "spice/kisrail_core.spice"
     output = tmp_path / "kisrail_core.cdl"
-    assert core_cdl.main(["core_cdl.py", str(source), str(output)]) == 0
+    assert cdl.main(["cdl.py", str(source), str(output)]) == 0
     lines = output.read_text().splitlines()
 
     expected = {"M": 0, "R": 0, "C": 0}
     for path in (source, ROOT / "spice/kisrail_ota.spice"):
-        for _, line in core_cdl.logical_lines(path):
+        for _, line in cdl.logical_lines(path):
             words = line.split()
             if not words[0].lower().startswith("x"):
                 continue
@@ -129,7 +129,7 @@ def test_cdl_of_the_core_keeps_every_device_and_tie(tmp_path):
             kind = {"sg13_hv_nmos": "M", "sg13_hv_pmos": "M", "rppd": "R", "rhigh": "R", "cap_cmim": "C"}.get(model)
             if kind:
                 expected[kind] += 1
-    ties = sum(int(line.split()[5]) for _, line in core_cdl.logical_lines(ROOT / "spice/kisrail_core.ties"))
+    ties = sum(int(line.split()[5]) for _, line in cdl.logical_lines(ROOT / "spice/kisrail_core.ties"))
     expected["R"] += ties
     found = {kind: sum(1 for line in lines if line.startswith(kind)) for kind in expected}
     assert found == expected
