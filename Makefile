@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONTROLLER := build/rtl/kisrail_ctrl.spice
-DRAWN := kisrail_core
+DRAWN := $(patsubst layout/%.py,%,$(wildcard layout/kisrail_*.py))
 GDS := $(DRAWN:%=build/gds/%.gds)
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # Close views of the core in um: the input quad and the resistor array
