@@ -1,5 +1,5 @@
 Kisrail rail common-mode rejection, input-referred
-.include env.spice
+.include env_held.spice
 
 * STIMULUS
 vcm rail_stim rail_source dc 0 ac 0

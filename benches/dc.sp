@@ -1,5 +1,5 @@
 Kisrail gain from 10% to 90% of full scale
-.include env.spice
+.include env_held.spice
 
 * STIMULUS
 vcm rail_stim rail_source dc 0

@@ -1,5 +1,5 @@
 Kisrail phase margin of the OTA loop
-.include env.spice
+.include env_held.spice
 
 * STIMULUS
 vcm rail_stim rail_source dc 0

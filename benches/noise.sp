@@ -1,5 +1,5 @@
 Kisrail input noise from 1 kHz to 1 MHz
-.include env.spice
+.include env_held.spice
 
 * STIMULUS
 vcm rail_stim rail_source dc 0

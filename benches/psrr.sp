@@ -1,5 +1,5 @@
 Kisrail 3.3 V supply rejection at trim codes 0, 16 and 31, input-referred
-.include env.spice
+.include env_held.spice
 
 * STIMULUS
 vcm rail_stim rail_source dc 0

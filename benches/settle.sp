@@ -1,5 +1,5 @@
 Kisrail settling of a 10% to 90% full-scale step
-.include env.spice
+.include env_held.spice
 
 * STIMULUS
 vcm rail_stim rail_source dc 0

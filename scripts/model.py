@@ -159,12 +159,15 @@ def channel_lines(title):
 
 
 def bench_sources():
-    """benches/env.spice up to its channel, so the model sees the same sources."""
-    text = (ROOT / "benches" / "env.spice").read_text()
-    parts = text.split("\n* CHANNEL\n")
-    if len(parts) != 2 or "xdut" not in parts[1] or "xdut" in parts[0]:
-        raise ModelError("benches/env.spice has no single CHANNEL section after its sources")
-    return parts[0].splitlines()
+    """benches/sources.spice, so the model sees the same sources as the channel."""
+    path = ROOT / "benches" / "sources.spice"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise ModelError(f"no bench sources: {error}") from None
+    if not lines or any(line.startswith("xdut") for line in lines):
+        raise ModelError("benches/sources.spice must hold the sources alone, without the channel")
+    return lines
 
 
 # BLOCK RUNS

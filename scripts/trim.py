@@ -131,9 +131,8 @@ def deck(title, code, control, hot=False):
     """Both runs share every circuit line, so they draw the same mismatch. The code is a parameter,
     because the starting values of the trim latches follow it."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    cells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     return "\n".join([
-        title, f".include {header}", f".include {netlist}", f".include {cells}", f".include {ROOT}/benches/env.spice",
+        title, f".include {header}", f".include {netlist}", f".include {ROOT}/benches/env_held.spice",
         f".param trim={code}", f".param hot={int(hot)}",
         "vcm rail_stim rail_source dc 0", "vps vdd_stim vdd_source dc 0", "vpsd vddd_stim vddd_source dc 0",
         "iload shunt_lo 0 dc 0", "vclk clk_drive 0 dc 0", "vrst rst_drive 0 dc 0", "vtm1 tm1_drive 0 dc 0",

@@ -155,10 +155,12 @@ def test_bench_sources_stop_before_the_channel():
     assert not any(line.startswith("xdut") for line in lines)
 
 
-def test_bench_sources_refuse_an_environment_without_its_channel(tmp_path, monkeypatch):
-    (tmp_path / "benches").mkdir()
-    (tmp_path / "benches" / "env.spice").write_text("vvref vref_source 0 dc 0.3\n")
+def test_bench_sources_refuse_a_channel_or_a_missing_file(tmp_path, monkeypatch):
     monkeypatch.setattr(model, "ROOT", tmp_path)
+    with pytest.raises(model.ModelError):
+        model.bench_sources()
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "sources.spice").write_text("vvref vref_source 0 dc 0.3\nxdut VDD 0 kisrail\n")
     with pytest.raises(model.ModelError):
         model.bench_sources()
 
