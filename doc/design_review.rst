@@ -1,15 +1,19 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading it against the
-specification and the kit's model files. The findings below are hand estimates of
-the reviewers, each with the case that fails, what the design now does about it
-and the bench or run that covers it. A second reading of the plan added R2.1 and
-R2.2. The landed first channel was then run whole and its netlists and waveforms
-read, which gave RV1 to RV5, and the plan's layout section was read once more, which
-gave DR14 to DR16. The model and controller sections were read again before the model
-was written, which gave DR17 and DR18. Where the cover is not built yet, the row says so and the item
-stands in ``signoff/pending``.
+The plan was reviewed before any circuit was drawn. Its findings are estimates made by
+reading the plan against the specification and the kit's model files, without simulation.
+Each finding below has the case that fails, what the design now does about it and the
+bench or run that covers it. A second reading of the plan added R2.1 and R2.2. The landed
+first channel was then run whole and its netlists and waveforms read, which gave RV1 to
+RV5, and the plan's layout section was read once more, which gave DR14 to DR16. The model
+and controller sections were read again before the model was written, which gave DR17 and
+DR18. The sections on the output clamp, the OTA revision, the drawing of the other blocks,
+the macro and the CI budget were read against the landed netlists and benches, with one
+operating point run, which gave DR19 to DR23. The signed-off IP was run whole on a clean
+clone, its netlists, layout, curves and pending list read and a few cases run outside CI on
+the extracted core, which gave RV6 to RV14. Where the cover is not built yet, the row says so
+and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
