@@ -50,10 +50,18 @@ ipre49 0 xdut.xctrl.xu49.net5 dc 0 pwl(0 0 0.5u 0 0.6u {preset_tm1 * preset_size
 * sense to inject (3, every select low, inj_en on, gap 2). Error is OUT against 0.3 V + 20 Vs
 * as a share of the 1 V full scale, after the detector has let the channel go. The select
 * code is the sum of sense 1, short 2, inject 4 and inj_en 8 over the outputs that are high.
+* The preset shows at the outputs while VDDD rises through about 0.35 to 0.55 V, before the
+* reset path takes the registers over, so a state counts as taken where the wake code equals
+* the preset code with VDDD above 0.25 V. The figure is printed only if every preset took.
 .control
 save v(rail) v(shunt_lo) v(out) v(vddd) v(xdut.sel_sense) v(xdut.sel_short) v(xdut.sel_inject) v(xdut.inj_en)
 let errors = vector(3)
 let codes = vector(3)
+let taken = vector(3)
+let expected = vector(3)
+let expected[0] = 2
+let expected[1] = 12
+let expected[2] = 8
 let point = 0
 foreach state 1 2 3
   alterparam preset_sel_sense_b = 1
@@ -108,6 +116,10 @@ foreach state 1 2 3
   meas tran inj_en_now find v(xdut.inj_en) at=8.9u
   let errors[point] = error_now
   let codes[point] = (sense_now gt 0.5 * logic_high) + 2 * (short_now gt 0.5 * logic_high) + 4 * (inject_now gt 0.5 * logic_high) + 8 * (inj_en_now gt 0.5 * logic_high)
+  let half = 0.5 * v(vddd)
+  let wake_code = (v(xdut.sel_sense) gt half) + 2 * (v(xdut.sel_short) gt half) + 4 * (v(xdut.sel_inject) gt half) + 8 * (v(xdut.inj_en) gt half)
+  let wake_hit = (wake_code eq expected[point]) * (v(vddd) gt 0.25) * (time gt 2.5u) * (time lt 4.5u)
+  let taken[point] = vecmax(wake_hit)
   let point = point + 1
 end
 let preset_error_pct = vecmax(errors)
@@ -117,7 +129,15 @@ let break_preset_error_pct = errors[2]
 let short_preset_selects = codes[0]
 let inject_preset_selects = codes[1]
 let break_preset_selects = codes[2]
-print preset_error_pct short_preset_error_pct inject_preset_error_pct break_preset_error_pct
-print short_preset_selects inject_preset_selects break_preset_selects
+let short_preset_taken = taken[0]
+let inject_preset_taken = taken[1]
+let break_preset_taken = taken[2]
+print short_preset_taken inject_preset_taken break_preset_taken
+if taken[0] and taken[1] and taken[2]
+  print preset_error_pct short_preset_error_pct inject_preset_error_pct break_preset_error_pct
+  print short_preset_selects inject_preset_selects break_preset_selects
+else
+  echo "preset: a preset did not show at the selects while VDDD rose, so no figure is printed"
+end
 .endc
 .end
