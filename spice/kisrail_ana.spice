@@ -2,7 +2,7 @@
 
 * SIGNAL PATH
 xcore VDD VSS INP REFSW T MID VREF irefp_ota irefn_ota irefp_ped irefn_ped kisrail_core
-xbuf VDD VSS MID VREF OUT irefp_buf irefn_buf kisrail_buf
+xbuf VDD VSS MID VREF OUT irefp_buf irefn_buf VSS kisrail_buf
 xdac VDD VSS MID dac0 dac0b dac1 dac1b dac2 dac2b dac3 dac3b dac4 dac4b irefp_dac irefn_dac kisrail_dac
 xrefsel VDD VSS INP INN T REFSW sense senseb short shortb inject injectb kisrail_refsel
 
