@@ -114,7 +114,8 @@ def operating_points(corner, temp):
     spiceinit(folder)
     runs = {}
     for code in CODES:
-        text = deck[:deck.index(".control")] + f".param trim={code}\n"
+        # The dc bench holds the controller's outputs, so its cells are put back for their hints.
+        text = deck[:deck.index(".control")] + f".param trim={code}\n.param held=0\n"
         text += f".control\nop\nset width=400\nprint all > nodes_{code}.txt\n.endc\n.end\n"
         (folder / f"op_{code}.sp").write_text(text)
         done = subprocess.run(["ngspice", "-b", f"op_{code}.sp"], cwd=folder, capture_output=True, text=True)
