@@ -246,7 +246,7 @@ def run_buffer(folder):
         "vin IN reference dc 0",
         "ibuf_p IREFP 0 dc 5u", "ibuf_n VDD IREFN dc 5u",
         "cadc OUT 0 2p",
-        "xdut VDD 0 IN VREF OUT IREFP IREFN kisrail_buf",
+        "xdut VDD 0 IN VREF OUT IREFP IREFN 0 kisrail_buf",
         ".control",
         "set wr_singlescale", "set wr_vecnames",
         "op",
