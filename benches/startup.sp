@@ -1,5 +1,5 @@
 Kisrail start-up from VDD rising
-.include env.spice
+.include env_held.spice
 
 * STIMULUS
 * VDD ramps from 0 to its corner value between 0.2 us and 1.2 us with the rail and VDDD live.
