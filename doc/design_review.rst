@@ -165,7 +165,7 @@ and the item stands in ``signoff/pending``.
      - The kit's KLayout LVS deck reads M, R and C lines only, so a schematic of
        subcircuit calls reads as an empty circuit.
      - blocks the KLayout LVS target
-     - ``scripts/core_cdl.py`` writes a CDL copy of the core into build/, with
+     - ``layout/cdl.py`` writes a CDL copy of the core into build/, with
        resistor bodies kept, the drawn dummies of the schematic and the ties
        of ``spice/kisrail_core.ties``.
      - ``make lvs-klayout`` in CI.

@@ -8,7 +8,7 @@ core is also compared by the kit's KLayout LVS deck. Both run on
 Layout rules
 ------------
 
-``scripts/kit_rules.py GDS [CELL]`` reads the GDS with the klayout module, flattens the
+``layout/kit_rules.py GDS [CELL]`` reads the GDS with the klayout module, flattens the
 cell and prints one count of violations for each rule. A count is the number of separate
 marker areas, so two lines too close along one stretch count once. The script exits
 non-zero, and prints no figure, when the file is missing or unreadable, the cell is not
@@ -57,15 +57,16 @@ KLayout LVS
 -----------
 
 The kit's deck reads device lines (M, R, C) and not calls of the kit's models, so
-``scripts/core_cdl.py`` writes a CDL copy of the core's schematic, and
-``scripts/klayout_lvs.py`` runs the deck on it. ``make lvs-klayout`` does both.
+``layout/cdl.py`` writes a CDL copy of each drawn block's schematic, and
+``layout/klayout_lvs.py`` runs the deck on it. ``make lvs-klayout`` does both for every
+drawn block.
 
 The deck extracts every ptap1 and ntap1 PCell as a two-terminal tap device between the
 tie's net and the substrate or well under it, and compares taps by area and perimeter
 after summing taps in parallel. The bodies of the devices therefore sit on the substrate
 or well net, not on VSS, VDD or INP. The schematic has no ties, so the CDL takes them
-from ``spice/kisrail_core.ties``. That list is written by hand from the tie PCells that
-``scripts/layout_core.py`` places, one line for each group of equal PCells (model, tied
+from the block's tie list (``spice/kisrail_core.ties`` for the core). That list is written
+by hand from the tie PCells that the block's layout script places, one line for each group of equal PCells (model, tied
 net, body net, w, l and count), and must be edited whenever the layout's ties change. A
 stale list shows up in the deck's report as a tap whose area or perimeter differs.
 
