@@ -1,7 +1,7 @@
 * CHANNEL
-* Benches in which the controller sits in reset throughout include env_held.spice. Its outputs
-* are then held at the reset state through resistors, as a cell's output would hold them, and
-* the channel loads and solves in about half the time.
+* Benches in which the controller sits in reset throughout include env_held.spice, which
+* places kisrail_held. Its outputs are held at the reset state through resistors, as a cell's
+* output would hold them, and the channel loads and solves in about half the time.
 .include ../spice/kisrail.spice
 .include nodeset.spice
 .subckt kisrail_held VDD VDDD VSS INP INN VREF IBIAS OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
@@ -11,8 +11,3 @@ rshort sel_short VSS 2k
 rinject sel_inject VSS 2k
 rinj_en inj_en VSS 2k
 .ends kisrail_held
-.if (held > 0.5)
-xdut VDD VDDD 0 INP INN VREF IBIAS OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 kisrail_held
-.else
-xdut VDD VDDD 0 INP INN VREF IBIAS OUT CLK RST_N TM1 TM0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 kisrail
-.endif

@@ -1,3 +1,3 @@
 .include sources.spice
-.param held=1
 .include dut.spice
+xdut VDD VDDD 0 INP INN VREF IBIAS OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 kisrail_held

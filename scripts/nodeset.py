@@ -97,6 +97,21 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {kit / name}\n" for name in models))
 
 
+def channel_line(name):
+    lines = [line for line in (ROOT / "benches" / name).read_text().splitlines() if line.startswith("xdut ")]
+    if len(lines) != 1:
+        raise NodesetError(f"benches/{name} places the channel {len(lines)} times")
+    return lines[0]
+
+
+def with_controller(deck):
+    """The dc bench holds the controller's outputs, so its cells are put back for their hints."""
+    held, full = channel_line("env_held.spice"), channel_line("env.spice")
+    if deck.count(held) != 1:
+        raise NodesetError("the dc deck does not place the held channel once")
+    return deck.replace(held, full)
+
+
 def operating_points(corner, temp):
     out = RUN / corner
     command = ["signoff", "sim", "signoff/kisrail.toml", "dc", "--corner", corner, "--samples", "0",
@@ -108,14 +123,13 @@ def operating_points(corner, temp):
     if len(folders) != 1:
         raise NodesetError(f"expected one dc run at {corner}, found {len(folders)}")
     folder = folders[0]
-    deck = (folder / "run.sp").read_text()
+    deck = with_controller((folder / "run.sp").read_text())
     if ".control" not in deck:
         raise NodesetError("the dc deck has no control section")
     spiceinit(folder)
     runs = {}
     for code in CODES:
-        # The dc bench holds the controller's outputs, so its cells are put back for their hints.
-        text = deck[:deck.index(".control")] + f".param trim={code}\n.param held=0\n"
+        text = deck[:deck.index(".control")] + f".param trim={code}\n"
         text += f".control\nop\nset width=400\nprint all > nodes_{code}.txt\n.endc\n.end\n"
         (folder / f"op_{code}.sp").write_text(text)
         done = subprocess.run(["ngspice", "-b", f"op_{code}.sp"], cwd=folder, capture_output=True, text=True)
