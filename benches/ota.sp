@@ -1,5 +1,5 @@
-Kisrail OTA open-loop gain, MN headroom and MID balance
-.include env.spice
+Kisrail OTA open-loop gain, MN headroom and MID offset current
+.include env_held.spice
 
 * STIMULUS
 vcm rail_stim rail_source dc 0
@@ -15,11 +15,11 @@ vtm0 tm0_drive 0 dc 0
 * The probe carries no DC, so the operating points are those of the channel alone.
 iprobe 0 xdut.xana.xcore.a dc 0 ac 1
 
-* Inside the core only node voltages are read, because the drawn core is simulated as an
-* extraction whose devices are renumbered.
+* Inside the drawn blocks only node voltages are read, because they are simulated as
+* extractions whose devices are renumbered. The trim DAC's balance is read at its port by
+* the block_dac bench.
 .control
 save v(out) v(vref) v(inp) v(rail_source) v(xdut.xana.xcore.a) v(xdut.xana.xcore.refin) v(xdut.xana.xcore.g) v(xdut.xana.mid)
-+ @n.xdut.xana.xdac.xmnsink.nsg13_hv_nmos[ids] @n.xdut.xana.xdac.xu4_0.xmpout.nsg13_hv_pmos[ids] @n.xdut.xana.xdac.xu4_1.xmpout.nsg13_hv_pmos[ids] @n.xdut.xana.xdac.xu4_2.xmpout.nsg13_hv_pmos[ids] @n.xdut.xana.xdac.xu4_3.xmpout.nsg13_hv_pmos[ids] @n.xdut.xana.xdac.xu4_4.xmpout.nsg13_hv_pmos[ids] @n.xdut.xana.xdac.xu4_5.xmpout.nsg13_hv_pmos[ids] @n.xdut.xana.xdac.xu4_6.xmpout.nsg13_hv_pmos[ids] @n.xdut.xana.xdac.xu4_7.xmpout.nsg13_hv_pmos[ids] @n.xdut.xana.xdac.xu4_8.xmpout.nsg13_hv_pmos[ids] @n.xdut.xana.xdac.xu4_9.xmpout.nsg13_hv_pmos[ids] @n.xdut.xana.xdac.xu4_10.xmpout.nsg13_hv_pmos[ids] @n.xdut.xana.xdac.xu4_11.xmpout.nsg13_hv_pmos[ids] @n.xdut.xana.xdac.xu4_12.xmpout.nsg13_hv_pmos[ids] @n.xdut.xana.xdac.xu4_13.xmpout.nsg13_hv_pmos[ids] @n.xdut.xana.xdac.xu4_14.xmpout.nsg13_hv_pmos[ids] @n.xdut.xana.xdac.xu4_15.xmpout.nsg13_hv_pmos[ids]
 
 * OTA OPEN-LOOP GAIN AT 50%
 ac lin 1 1 1
@@ -27,16 +27,13 @@ let ota_error = v(xdut.xana.xcore.a) - v(xdut.xana.xcore.refin)
 let ota_gain_db = db(v(xdut.xana.xcore.g) / ota_error)
 print ota_gain_db
 
-* MID BALANCE AT ZERO CURRENT, CODE 16
+* MID OFFSET AT ZERO CURRENT, CODE 16
 * The offset current is the current in Rout at zero input, taken at its nominal 10 kOhm.
 alter iload dc = 0
 op
-let dac_source_ua = (@n.xdut.xana.xdac.xu4_0.xmpout.nsg13_hv_pmos[ids] + @n.xdut.xana.xdac.xu4_1.xmpout.nsg13_hv_pmos[ids] + @n.xdut.xana.xdac.xu4_2.xmpout.nsg13_hv_pmos[ids] + @n.xdut.xana.xdac.xu4_3.xmpout.nsg13_hv_pmos[ids] + @n.xdut.xana.xdac.xu4_4.xmpout.nsg13_hv_pmos[ids] + @n.xdut.xana.xdac.xu4_5.xmpout.nsg13_hv_pmos[ids] + @n.xdut.xana.xdac.xu4_6.xmpout.nsg13_hv_pmos[ids] + @n.xdut.xana.xdac.xu4_7.xmpout.nsg13_hv_pmos[ids] + @n.xdut.xana.xdac.xu4_8.xmpout.nsg13_hv_pmos[ids] + @n.xdut.xana.xdac.xu4_9.xmpout.nsg13_hv_pmos[ids] + @n.xdut.xana.xdac.xu4_10.xmpout.nsg13_hv_pmos[ids] + @n.xdut.xana.xdac.xu4_11.xmpout.nsg13_hv_pmos[ids] + @n.xdut.xana.xdac.xu4_12.xmpout.nsg13_hv_pmos[ids] + @n.xdut.xana.xdac.xu4_13.xmpout.nsg13_hv_pmos[ids] + @n.xdut.xana.xdac.xu4_14.xmpout.nsg13_hv_pmos[ids] + @n.xdut.xana.xdac.xu4_15.xmpout.nsg13_hv_pmos[ids]) * 1e6
-let dac_sink_ua = @n.xdut.xana.xdac.xmnsink.nsg13_hv_nmos[ids] * 1e6
-let dac_balance_ua = dac_source_ua - dac_sink_ua
 let mid_offset_ua = (v(xdut.xana.mid) - v(vref)) / 10k * 1e6
 let rin_current_ua = (v(inp) - v(xdut.xana.xcore.a)) / 2k * 1e6
-print dac_source_ua dac_sink_ua dac_balance_ua mid_offset_ua rin_current_ua
+print mid_offset_ua rin_current_ua
 
 * MN HEADROOM AT FULL SCALE
 * The margin is how far the rail can fall below the corner's value at full scale before OUT

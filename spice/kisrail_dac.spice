@@ -68,4 +68,63 @@ xu4_13 VDD IREFP VBPC T4 T4B OUT VSS kisrail_dac_unit
 xu4_14 VDD IREFP VBPC T4 T4B OUT VSS kisrail_dac_unit
 xu4_15 VDD IREFP VBPC T4 T4B OUT VSS kisrail_dac_unit
 
+* DUMMIES
+* The array's own dummy unit, the rows of dummies below and above the reference rows, and a
+* source-sized dummy at both ends of every PMOS row, all off at VDD.
+xdummy1 VDD VDD VDD VDD sg13_hv_pmos w=2u l=14u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy unit source, array centre
+xdummy2 VDD VDD VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy unit cascode, array centre
+xdummy3 VDD VDD VDD VDD sg13_hv_pmos w=2u l=14u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy source, lower dummy row
+xdummy4 VDD VDD VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy cascode, lower dummy row
+xdummy5 VDD VDD VDD VDD sg13_hv_pmos w=2u l=14u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy source, lower dummy row
+xdummy6 VDD VDD VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy cascode, lower dummy row
+xdummy7 VDD VDD VDD VDD sg13_hv_pmos w=2u l=14u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy source, lower dummy row
+xdummy8 VDD VDD VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy cascode, lower dummy row
+xdummy9 VDD VDD VDD VDD sg13_hv_pmos w=2u l=14u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy source, lower dummy row
+xdummy10 VDD VDD VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy cascode, lower dummy row
+xdummy11 VDD VDD VDD VDD sg13_hv_pmos w=2u l=14u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy source, lower dummy row
+xdummy12 VDD VDD VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy cascode, lower dummy row
+xdummy13 VDD VDD VDD VDD sg13_hv_pmos w=2u l=14u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy source, lower dummy row
+xdummy14 VDD VDD VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy cascode, lower dummy row
+xdummy15 VDD VDD VDD VDD sg13_hv_pmos w=2u l=14u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy source, lower dummy row
+xdummy16 VDD VDD VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy cascode, lower dummy row
+xdummy17 VDD VDD VDD VDD sg13_hv_pmos w=2u l=14u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy source, lower dummy row
+xdummy18 VDD VDD VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy cascode, lower dummy row
+xdummy19 VDD VDD VDD VDD sg13_hv_pmos w=2u l=14u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy source, upper dummy row
+xdummy20 VDD VDD VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy cascode, upper dummy row
+xdummy21 VDD VDD VDD VDD sg13_hv_pmos w=2u l=14u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy source, upper dummy row
+xdummy22 VDD VDD VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy cascode, upper dummy row
+xdummy23 VDD VDD VDD VDD sg13_hv_pmos w=2u l=14u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy source, upper dummy row
+xdummy24 VDD VDD VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy cascode, upper dummy row
+xdummy25 VDD VDD VDD VDD sg13_hv_pmos w=2u l=14u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy source, upper dummy row
+xdummy26 VDD VDD VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy cascode, upper dummy row
+xdummy27 VDD VDD VDD VDD sg13_hv_pmos w=2u l=14u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy source, upper dummy row
+xdummy28 VDD VDD VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy cascode, upper dummy row
+xdummy29 VDD VDD VDD VDD sg13_hv_pmos w=2u l=14u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy source, upper dummy row
+xdummy30 VDD VDD VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy cascode, upper dummy row
+xdummy31 VDD VDD VDD VDD sg13_hv_pmos w=2u l=14u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy source, upper dummy row
+xdummy32 VDD VDD VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy cascode, upper dummy row
+xdummy33 VDD VDD VDD VDD sg13_hv_pmos w=2u l=14u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy source, upper dummy row
+xdummy34 VDD VDD VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy cascode, upper dummy row
+xdummy35 VDD VDD VDD VDD sg13_hv_pmos w=2u l=14u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy source, left end of a row
+xdummy36 VDD VDD VDD VDD sg13_hv_pmos w=2u l=14u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy source, left end of a row
+xdummy37 VDD VDD VDD VDD sg13_hv_pmos w=2u l=14u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy source, left end of a row
+xdummy38 VDD VDD VDD VDD sg13_hv_pmos w=2u l=14u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy source, left end of a row
+xdummy39 VDD VDD VDD VDD sg13_hv_pmos w=2u l=14u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy source, left end of a row
+xdummy40 VDD VDD VDD VDD sg13_hv_pmos w=2u l=14u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy source, left end of a row
+xdummy41 VDD VDD VDD VDD sg13_hv_pmos w=2u l=14u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy source, left end of a row
+xdummy42 VDD VDD VDD VDD sg13_hv_pmos w=2u l=14u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy source, left end of a row
+xdummy43 VDD VDD VDD VDD sg13_hv_pmos w=2u l=14u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy source, right end of a row
+xdummy44 VDD VDD VDD VDD sg13_hv_pmos w=2u l=14u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy source, right end of a row
+xdummy45 VDD VDD VDD VDD sg13_hv_pmos w=2u l=14u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy source, right end of a row
+xdummy46 VDD VDD VDD VDD sg13_hv_pmos w=2u l=14u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy source, right end of a row
+xdummy47 VDD VDD VDD VDD sg13_hv_pmos w=2u l=14u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy source, right end of a row
+xdummy48 VDD VDD VDD VDD sg13_hv_pmos w=2u l=14u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy source, right end of a row
+xdummy49 VDD VDD VDD VDD sg13_hv_pmos w=2u l=14u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy source, right end of a row
+xdummy50 VDD VDD VDD VDD sg13_hv_pmos w=2u l=14u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; dummy source, right end of a row
+* One at each end of both sink rows, off at VSS.
+xdummy51 VSS VSS VSS VSS sg13_hv_nmos w=6u l=6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; dummy finger, sink row end
+xdummy52 VSS VSS VSS VSS sg13_hv_nmos w=6u l=6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; dummy finger, sink row end
+xdummy53 VSS VSS VSS VSS sg13_hv_nmos w=6u l=6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; dummy finger, sink row end
+xdummy54 VSS VSS VSS VSS sg13_hv_nmos w=6u l=6u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; dummy finger, sink row end
+
 .ends kisrail_dac
