@@ -241,3 +241,77 @@ and the item stands in ``signoff/pending``.
        OTA is left for a later layout pass and is listed.
      - ``startup`` prints the highest OUT (row ``startup_peak``, 1.4 V, every
        corner).
+   * - DR19
+     - Both circuit faults patch ``spice/kisrail_buf.spice``. Once the buffer
+       has its layout key the rows simulate the unpatched extraction, so
+       neither fault is caught.
+     - blocks the planted faults
+     - Each buffer fault is a slip in ``layout/kisrail_buf.py`` as well as in
+       the schematic, built by ``make layout``.
+     - The fault runs of ``signoff run``: the divider fault gives 17.54 V/V
+       (row ``gain_typical``), and the Miller fault 42.4 to 52.2 deg (row
+       ``pm_buffer``) and moves the model's fitted buffer pole from 5.7 to
+       19.5 MHz at tt.
+   * - DR20
+     - ``ota.sp`` summed the DAC units' device currents, which an extracted
+       DAC renumbers, so every ``ota`` run would be void.
+     - blocks ota_gain and mn_headroom
+     - No bench reads a device figure inside a drawn block. The DAC's steps
+       and its balance at code 16 are read at its port by its own bench.
+     - ``ota`` on the extracted DAC; ``block_dac`` in ``kisrail_blocks``
+       (rows ``dac_monotonic`` and ``dac_step``).
+   * - DR21
+     - With kisrail_ana drawn and listed, probes inside it are void under a
+       layout fault, and the command benches that name the leaves would run
+       the macro's schematic.
+     - blocks the layout fault and the extracted offset row
+     - For the macro, when it is drawn: probed nets labelled in its top cell,
+       the fault's build drawing the macro, the command benches naming it.
+     - Not built yet: the macro is not drawn. Listed in ``signoff/pending``.
+   * - DR22
+     - The channel's benches alone take 129 CPU-minutes, with locked samples
+       and corners, so 120 cannot be reached by adding extraction without
+       named cuts.
+     - blocks the CI target
+     - The trim search and the benches in which the controller sits in reset
+       hold the controller's outputs through resistors instead of simulating
+       its cells, which halves their load and solve time. No row lost a
+       corner, sample or rail end.
+     - The bench-time table of the README, with the CPU-minutes of the whole
+       ``.ci/run``.
+   * - RV6
+     - kisrail_ana joined its blocks with no estimated wire load, although
+       schematics are to be simulated with wire loads, and REFSW's
+       capacitance enters DR1's REFIN time constant.
+     - the specification's simulation rule
+     - Kit ``cparasitic`` loads on every net between blocks in kisrail_ana,
+       from a floorplan sketch at 0.08 fF/um (Metal3 of 0.3 um over field).
+     - ``cmrr`` and ``settle`` at every corner.
+   * - RV10
+     - The preset bench set the controller's flip-flops by instance number
+       with no check that the preset took.
+     - a check that cannot fail
+     - The bench reads the selects while VDDD rises, where the preset shows
+       before the reset path takes over, and prints its figure only if every
+       preset showed.
+     - ``preset``. A copy with the sel_short preset moved onto another
+       register printed no figure at tt.
+   * - RV12
+     - The clean-clone run took 143 CPU-minutes, one earlier one 150.6, before
+       any more block was extracted.
+     - blocks landing on a 2-core machine
+     - The cuts of DR22.
+     - The bench-time table of the README.
+   * - RV13
+     - The committed layout picture was white lines on black in one style.
+     - the datasheet's main view
+     - ``layout/picture.py`` draws each block with the kit's layer colours on a
+       white ground, with close views of the core's input quad and resistor
+       array.
+     - ``make picture``.
+   * - RV14
+     - This table opened by calling its findings hand estimates of the
+       reviewers.
+     - wording
+     - The opening says how the findings were made.
+     - Reading.

@@ -211,3 +211,83 @@ Input noise over the stretch goal
   needs the OTA of the drawn core to be quieter (a wider input pair and quieter folding sinks,
   which add to node A's capacitance) or a redesigned buffer. The design is unchanged, and the
   row stays printed as missed at 21.81 uVrms.
+
+Output clamp too slow for a step
+--------------------------------
+
+- Seen in ``overload`` on the first clamp: OUT held 1.36 to 1.37 V in a steady overload,
+  but overshot to 1.63 to 1.87 V when the drop stepped to 100 mV or 250 mV with 10 ns
+  edges (tt and ss_hot, buffer schematic and extracted).
+- Cause: the comparator watched a tap at 2/9 of OUT and needed tens of millivolts there
+  to steer, so the clamp device took 20 to 30 ns to turn on while OUT slewed at 9 to
+  13 V/us.
+- Fix: see the next notes on the clamp. More comparator current alone helps only slowly.
+
+Replica limiter in the pull-up path
+-----------------------------------
+
+- Seen in a trial of a replica-biased NMOS in series with the output stage's 45 uA source:
+  no overshoot, but at OUT = 1.33 V it withheld 18 to 29 uA of the source current.
+- Cause: the knee of one device is exponential and needs about 140 mV to go from 1 uA to
+  45 uA, twice the 70 mV window between 1.33 V and 1.4 V.
+- Fix: dropped in favour of a comparator.
+
+Clamp loop ringing
+------------------
+
+- Seen in ``overload``: the first comparator clamp oscillated with a period near 40 ns.
+- Cause: the clamp loop had two high-impedance poles (the comparator's output and OUT)
+  and a plain Miller capacitor between them.
+- Fix: an rppd zero in series with the Miller capacitor.
+
+VREF moves under overload
+-------------------------
+
+- Seen in ``overload``: VREF rose by up to 8.5 mV while the channel was overloaded.
+- Cause: Rout's current returns through the 100 Ohm VREF source, so a threshold made as a
+  ratio of VREF rises by up to 2.8 % (about 38 mV at OUT).
+- Fix: none in the circuit. The threshold is placed low in the window to leave room for it.
+
+DAC gates left floating in the first drawing
+--------------------------------------------
+
+- Seen in signoff's LVS of the first DAC drawing: 354 nets against 82.
+- Cause: no via from Metal1 to Metal2 on any gate contact.
+- Fix: every gate contact gets a via stack up to Metal2.
+
+DAC dummies in the unit cell
+----------------------------
+
+- Seen in the kit's KLayout LVS of the DAC (signoff's LVS by Magic and netgen passed,
+  because netgen drops shorted dummies).
+- Cause: the dummies were written before the first ``.ends`` of the file, which closes
+  the unit cell, so every unit carried them.
+- Fix: the dummies sit in the top cell only.
+
+DAC drawing against minimum area and notch rules
+------------------------------------------------
+
+- Seen in DRC of the DAC: lone Metal1 to Metal4 via stacks under the Metal2 and Metal3
+  minimum area, single-track trunks under the Metal4 minimum area, and a 0.16 um notch
+  where a drawn Metal1 strip met the ptap PCell's wider metal (M1.b).
+- Fix: pads on Metal2 and Metal3 at the stacks, trunks run 0.3 um past their last via,
+  and strips take the PCell's own metal height.
+
+DAC bench's second sweep at ff_cold
+-----------------------------------
+
+- Seen in ``block_dac`` at ff_cold: the second sweep started from the first sweep's
+  solution at code 31, needed ngspice's transient fallback for its operating point, and
+  its step error (0.109 nA) was not settled.
+- Fix: each sweep starts from a fresh operating point at code 0 (0.079 nA, no fallback).
+
+Trim decks with a conditional channel
+-------------------------------------
+
+- Seen in ``trim`` after the bench environments chose the channel with ``.if`` on a
+  parameter: every sample stopped on an unknown standard cell, because the full IP was
+  placed although the parameter chose the held channel. The same ``.if`` chose right in
+  signoff's flattened decks, whose includes are inlined, but not in the trim search's
+  decks, which ngspice reads through three levels of includes.
+- Fix: each environment file places its own channel, and the script that writes the
+  starting values swaps the held channel's line for the full one.
