@@ -267,7 +267,7 @@ and the item stands in ``signoff/pending``.
      - blocks the layout fault and the extracted offset row
      - For the macro, when it is drawn: probed nets labelled in its top cell,
        the fault's build drawing the macro, the command benches naming it.
-     - Not built yet: the macro is not drawn. Listed in ``signoff/pending``.
+     - Not built yet: kisrail_ana is drawn in a later step of the plan.
    * - DR22
      - The channel's benches alone take 129 CPU-minutes, with locked samples
        and corners, so 120 cannot be reached by adding extraction without
