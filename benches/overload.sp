@@ -1,5 +1,5 @@
 Kisrail output clamp under overload
-.include env.spice
+.include env_held.spice
 
 * STIMULUS
 * Two transients share the deck. With ramp_on at 1, VDD ramps from 0 between 0.2 us and 1.2 us
@@ -13,6 +13,7 @@ vwave load_wave 0 dc 5 pwl(0 5 1u 5 1.01u 10 4u 10 4.01u 5 8u 5 8.01u 25 11u 25 
 bload shunt_lo 0 i = v(ramp_on) * 25 + (1 - v(ramp_on)) * v(load_wave)
 vclk clk_drive 0 dc 0
 vrst rst_drive 0 dc 0 pwl(0 0 100n 0 101n {vddd})
+* The controller is never clocked here, so it holds its reset state and the held channel stands in.
 vtm1 tm1_drive 0 dc 0
 vtm0 tm0_drive 0 dc 0
 
@@ -38,11 +39,11 @@ xalone alone_vdd 0 alone_in alone_vref alone_out alone_irefp alone_irefn alone_c
 * input) of the value that it settles to, read 3.9 us later.
 .control
 save v(out) v(alone_out) i(vclamp_alone)
-run
+tran 2n 11u 0 5n
 meas tran startup_peak max v(out) from=0.2u to=11u
 set first = $curplot
 alter vrampon dc = 0
-run
+tran 2n 15u 0 5n
 meas tran peak_100mv_v max v(out) from=1u to=8u
 meas tran peak_step_250 max v(out) from=8u to=15u
 meas tran settled_100 find v(out) at=7.9u

@@ -13,10 +13,13 @@ SIZES = {
     "pair_dummy": ("pmosHV", "8u", "1u", 1),
     "tail": ("pmosHV", "48u", "2u", 8),
     "tail_cascode": ("pmosHV", "48u", "1u", 8),
-    "ref_p": ("pmosHV", "12u", "2u", 4),           # xmpref, xmctail
+    "ref_p": ("pmosHV", "12u", "2u", 4),
     "unit_p": ("pmosHV", "6u", "2u", 2),
     "diode_p": ("pmosHV", "2u", "4u", 1),
-    "clamp_pair": ("pmosHV", "8u", "2u", 2),
+    "clamp_pair": ("pmosHV", "8u", "2u", 2),       # xmrp, xmrm
+    "fast_pair": ("pmosHV", "32u", "1u", 4),
+    "shift_p": ("pmosHV", "1.5u", "2u", 1),
+    "clamp_tail": ("pmosHV", "36u", "2u", 6),
     "load": ("pmosHV", "8u", "4u", 2),
     "load_cascode": ("pmosHV", "18u", "1u", 6),
     "source": ("pmosHV", "108u", "2u", 12),
@@ -28,16 +31,19 @@ SIZES = {
     "stack_n": ("nmosHV", "10u", "1u", 2),
     "weak_n": ("nmosHV", "1u", "7u", 1),
     "driver": ("nmosHV", "48u", "1u", 8),
-    "clamp_mirror": ("nmosHV", "8u", "2u", 1),
-    "clamp": ("nmosHV", "4u", "0.5u", 2),
+    "clamp_mirror": ("nmosHV", "8u", "2u", 1),     # xmrd, xmrx
+    "small_n": ("nmosHV", "2u", "1u", 1),
+    "replica": ("nmosHV", "1.5u", "0.5u", 1),
+    "clamp": ("nmosHV", "10u", "0.5u", 2),
     "divider": ("rppd", "2u", "76u"),
     "string": ("rhigh", "0.5u", "92u"),
     "rz": ("rppd", "2u", "7.5u"),
-    "rcm": ("rppd", "1u", "40u"),
+    "rlg": ("rhigh", "0.5u", "50u"),
     "miller": ("cmim", "30u", "30u"),
     "tap_top": ("cmim", "6u", "6u"),
     "tap_bottom": ("cmim", "10u", "10u"),
-    "clamp_comp": ("cmim", "4u", "4u"),
+    "ref_miller": ("cmim", "13u", "13u"),
+    "vr_hold": ("cmim", "10u", "10u"),
 }
 
 TRACK_PITCH = 0.8
@@ -101,6 +107,8 @@ class Mos:
 
 
 TILE_GAP = 1.2
+# Extra room before a tile whose stubs would meet another row's in a channel
+SHIFT = {"co": 1.5, "cl": 1.0}
 
 # ROWS OF THE TRANSISTOR BLOCK
 # Each row is placed left to right, from the bottom. The sinks straddle their reference, the
@@ -112,16 +120,22 @@ N1 = [Mos("sinkp_a", "sink", "VSS", "FOLDP", "IREFN"), Mos("sinkm_a", "sink", "V
       Mos("nbpc", "unit_n", "VSS", "VBPC", "IREFN")]
 N2 = [Mos("ncasp", "fold_cascode", "FOLDP", "STAGE1", "VBNC"), Mos("ncasm", "fold_cascode", "FOLDM", "CASM", "VBNC"),
       Mos("ncasm2", "fold_cascode", "CASM", "MIRROR", "VBNC2"), Mos("nbnc2", "stack_n", "VBNC", "VBNC2", "VBNC2"),
-      Mos("nbnc", "weak_n", "VSS", "VBNC", "VBNC"), Mos("cd", "clamp_mirror", "VSS", "CLD", "CLD"),
-      Mos("co", "clamp_mirror", "VSS", "CLG", "CLD"), Mos("drv", "driver", "VSS", "OUT", "STAGE1"),
+      Mos("nbnc", "weak_n", "VSS", "VBNC", "VBNC"), Mos("rd", "clamp_mirror", "VSS", "RD", "RD"),
+      Mos("rx", "clamp_mirror", "VSS", "RX", "RD"), Mos("rs", "small_n", "VSS", "VR", "RX"),
+      Mos("cd", "small_n", "VSS", "CLD", "CLD"), Mos("co", "small_n", "VSS", "CLG", "CLD"),
+      Mos("cr", "replica", "VSS", "CLB", "CLB"), Mos("drv", "driver", "VSS", "OUT", "STAGE1"),
       Mos("cl", "clamp", "CLAMP", "OUT", "CLG")]
 P1 = [Mos("tail", "tail", "VDD", "TAILC", "IREFP"), Mos("tailc", "tail_cascode", "TAILC", "TAIL", "VBPC"),
       Mos("pref", "ref_p", "VDD", "IREFP", "IREFP"), Mos("pbnc", "unit_p", "VDD", "VBNC2", "IREFP"),
-      Mos("pbpc", "diode_p", "VDD", "VBPC", "VBPC"), Mos("ctail", "ref_p", "VDD", "CLT", "IREFP"),
-      Mos("cp", "clamp_pair", "CLT", "CLD", "TAP"), Mos("cm", "clamp_pair", "CLT", "CLG", "VREF")]
+      Mos("pbpc", "diode_p", "VDD", "VBPC", "VBPC"), Mos("rtail", "unit_p", "VDD", "RT", "IREFP"),
+      Mos("rp", "clamp_pair", "RT", "RD", "TAP"), Mos("rm", "clamp_pair", "RT", "RX", "VREF"),
+      Mos("rl", "unit_p", "VDD", "VR", "IREFP"), Mos("cp", "fast_pair", "CLT", "CLD", "OUT"),
+      Mos("cm", "fast_pair", "CLT", "CLG", "VR"), Mos("cb", "unit_p", "VDD", "CLB", "IREFP"),
+      Mos("csh", "shift_p", "VDD", "CLG", "IREFP")]
 P2 = [Mos("loadm", "load", "VDD", "LOADM", "MIRROR"), Mos("loadp", "load", "VDD", "LOADP", "MIRROR"),
       Mos("pcasm", "load_cascode", "LOADM", "MIRROR", "VBPC"), Mos("pcasp", "load_cascode", "LOADP", "STAGE1", "VBPC"),
-      Mos("src", "source", "VDD", "SRCC", "IREFP"), Mos("srcc", "source_cascode", "SRCC", "OUT", "VBPC")]
+      Mos("src", "source", "VDD", "SRCC", "IREFP"), Mos("srcc", "source_cascode", "SRCC", "OUT", "VBPC"),
+      Mos("ctail", "clamp_tail", "VDD", "CLT", "IREFP")]
 P3 = [Mos("pair_dummy_1", "pair_dummy", "TAIL", "TAIL", "TAIL"), Mos("inp_a", "pair", "TAIL", "FOLDP", "IN"),
       Mos("inm_a", "pair", "TAIL", "FOLDM", "FB"), Mos("inm_b", "pair", "TAIL", "FOLDM", "FB"),
       Mos("inp_b", "pair", "TAIL", "FOLDP", "IN"), Mos("pair_dummy_2", "pair_dummy", "TAIL", "TAIL", "TAIL")]
@@ -132,8 +146,8 @@ ROWS = [("N1", N1), ("N2", N2), ("P1", P1), ("P2", P2), ("P3", P3)]
 DEFAULT_WAY = {"outer": "up", "inner": "up", "gate": "up"}
 WAYS = {
     **{name: {"outer": "down"} for name in ("sinkp_a", "sinkm_a", "nref", "sinkm_b", "sinkp_b", "nbpc")},
-    **{name: {"outer": "down"} for name in ("ncasp", "ncasm", "nbnc", "cd", "co", "drv")},
-    "pbnc": {"inner": "down"}, "cp": {"inner": "down"}, "cm": {"inner": "down"},
+    **{name: {"outer": "down"} for name in ("ncasp", "ncasm", "nbnc", "rd", "rx", "rs", "cd", "co", "cr", "drv")},
+    **{name: {"inner": "down"} for name in ("pbnc", "rp", "rm", "cp", "cm", "ctail", "csh")},
     **{name: {"inner": "down"} for name in ("inp_a", "inm_a", "inm_b", "inp_b")},
 }
 STRIP_OF = {"C0": "VSS", "C1": "VSS", "C2": "VSS", "C3": "VDD", "C4": "VDD", "C5": "TAIL"}
@@ -143,12 +157,12 @@ STRIP_OF = {"C0": "VSS", "C1": "VSS", "C2": "VSS", "C3": "VDD", "C4": "VDD", "C5
 TRACKS = {
     "C0": [],
     "C1": ["FOLDP", "FOLDM", "IREFN", "VBPC"],
-    "C2": ["STAGE1", "VBNC", "CASM", "MIRROR", "VBNC2", "CLD", "CLG", "OUT", "CLAMP"],
-    "C3": ["TAILC", "TAIL", "VBPC", "IREFP", "CLT", "TAP", "VREF"],
+    "C2": ["STAGE1", "VBNC", "CASM", "MIRROR", "VBNC2", "RD", "RX", "VR", "CLD", "CLG", "CLB", "OUT", "CLAMP"],
+    "C3": ["TAILC", "TAIL", "VBPC", "IREFP", "RT", "CLT", "TAP", "VREF", "OUT", "VR", "CLB"],
     "C4": ["LOADM", "LOADP", "MIRROR", "VBPC", "STAGE1", "SRCC", "IREFP", "OUT", "FOLDP", "FOLDM"],
     "C5": ["TAIL", "IN", "FB"],
 }
-LEFT_TRUNKS = ["OUT", "FB", "VREF", "TAP", "CLAMP", "STAGE1", "ZC", "CLG", "CLZ"]  # from the resistor columns
+LEFT_TRUNKS = ["OUT", "FB", "VREF", "VR", "TAP", "RX", "CLAMP", "STAGE1", "ZC", "CLG", "CLB"]  # from the resistor columns
 RIGHT_TRUNKS = ["FOLDP", "FOLDM", "VBPC", "MIRROR", "IREFP", "TAIL"]
 
 # RESISTOR COLUMNS
@@ -185,6 +199,7 @@ for number, (row_name, tiles) in enumerate(ROWS):
     x = X_BLOCK + 1.0
     first = None
     for tile in tiles:
+        x += SHIFT.get(tile.name, 0.0)
         tile.draw(x - tile.left, y)
         first = x if first is None else first
         x += tile.right - tile.left + TILE_GAP
@@ -297,7 +312,7 @@ array_y = channel_base["C1"]
 divider_cell = pcell("rppd", {"w": SIZES["divider"][1], "l": SIZES["divider"][2]})
 string_cell = pcell("rhigh", {"w": SIZES["string"][1], "l": SIZES["string"][2]})
 rz_cell = pcell("rppd", {"w": SIZES["rz"][1], "l": SIZES["rz"][2]})
-rcm_cell = pcell("rppd", {"w": SIZES["rcm"][1], "l": SIZES["rcm"][2]})
+rlg_cell = pcell("rhigh", {"w": SIZES["rlg"][1], "l": SIZES["rlg"][2]})
 
 
 def divider_head(position, end):
@@ -366,16 +381,21 @@ for position in (0, 9):
     vwire("Metal1", x, strip_low + 0.5, y_low, "VSS", 0.4)
     vwire("Metal1", x, y_high, strip_high + 0.5, "VSS", 0.4)
 
+# The string's foot joins the strip above it.
+x, y_head = string_head(8, "high")
+rect("Metal1", x - 0.25, y_head - 0.2, x + 0.25, y_head + 0.2, "VSS")
+vwire("Metal1", x, y_head, strip_high + 0.5, "VSS", 0.4)
+
 # Rz and the clamp's zero resistor
 small_y = array_y + 10.0
 place(rz_cell, SMALL_X, small_y)
 place(rz_cell, SMALL_X, small_y + 12.0)
-place(rcm_cell, SMALL_X + DIVIDER_PITCH, small_y)
+place(rlg_cell, SMALL_X + DIVIDER_PITCH, small_y)
 rz1_low, rz1_high = head(SMALL_X, 2.0, 7.5, "low", small_y), head(SMALL_X, 2.0, 7.5, "high", small_y)
 rz2_low, rz2_high = head(SMALL_X, 2.0, 7.5, "low", small_y + 12.0), head(SMALL_X, 2.0, 7.5, "high", small_y + 12.0)
 rect("Metal1", rz1_high[0] - 0.25, rz1_high[1] - 0.2, rz1_high[0] + 0.25, rz2_low[1] + 0.2, "RZ1")
-rcm_low = head(SMALL_X + DIVIDER_PITCH, 1.0, 40.0, "low", small_y)
-rcm_high = head(SMALL_X + DIVIDER_PITCH, 1.0, 40.0, "high", small_y)
+rlg_low = head(SMALL_X + DIVIDER_PITCH, 0.5, 50.0, "low", small_y)
+rlg_high = head(SMALL_X + DIVIDER_PITCH, 0.5, 50.0, "high", small_y)
 
 # EXITS TO THE LEFT TRUNKS
 # Each exit leaves a head on Metal2 and runs right on Metal3 to its trunk, on a line of its own
@@ -397,13 +417,12 @@ EXIT_LINES = (
     ("FB", divider_head(5, "low"), array_y - 2.2),
     ("VREF", divider_head(4, "low"), array_y - 3.0),
     ("OUT", divider_head(1, "low"), array_y - 3.8),
-    ("OUT", string_head(0, "low"), array_y - 3.8),
+    ("VR", string_head(0, "low"), array_y - 4.6),
     ("TAP", string_head(7, "high"), array_y + STRING_LENGTH + 2.2),
-    ("CLAMP", string_head(8, "high"), array_y + STRING_LENGTH + 1.4),
     ("STAGE1", rz1_low, small_y - 1.4),
     ("ZC", rz2_high, small_y + 21.0),
-    ("CLG", rcm_low, small_y - 3.0),
-    ("CLZ", rcm_high, small_y + 42.0),
+    ("CLG", rlg_low, small_y - 3.0),
+    ("CLB", rlg_high, small_y + 52.0),
 )
 lines = {}
 for net, (x, y_head), y_want in EXIT_LINES:
@@ -423,8 +442,9 @@ for net, (x, y_head), y_want in EXIT_LINES:
 cap_x, cap_y = X_BLOCK + 6.0, row_base["N1"] + 1.0
 CAPS = [("miller", "ZC", "OUT", cap_x, cap_y),
         ("tap_bottom", "TAP", "CLAMP", cap_x, cap_y + 33.0),
-        ("tap_top", "OUT", "TAP", cap_x, cap_y + 46.0),
-        ("clamp_comp", "CLZ", "OUT", cap_x, cap_y + 55.0)]
+        ("tap_top", "VR", "TAP", cap_x, cap_y + 46.0),
+        ("ref_miller", "RX", "VR", cap_x, cap_y + 55.0),
+        ("vr_hold", "VR", "CLAMP", cap_x, cap_y + 71.0)]
 cap_points = {}
 for size, top_net, bottom_net, x_cap, y_cap in CAPS:
     side = float(SIZES[size][1][:-1])

@@ -54,10 +54,13 @@ xrfdummy1 VSS VSS VSS rppd w=2u l=76u ; dummy, row end
 xrfdummy2 VSS VSS VSS rppd w=2u l=76u ; dummy, row end
 
 * CLAMP
-* TAP is 2/9 of OUT, so the comparator trips at OUT = 4.5 VREF (1.35 V at 0.3 V) and xmcl then
-* sinks the source current. The capacitors make the string a compensated divider, so TAP follows
-* a fast edge at OUT instead of lagging by the string's 0.5 MOhm and the pair's gates.
-xrt1 OUT TAP1 VSS rhigh w=0.5u l=92u ; 272 kOhm unit, the 2.45 MOhm string draws 0.55 uA at 1.33 V
+* A small amplifier holds VR at 4.5 VREF through the rhigh string (1.35 V at 0.3 V). A fast pair
+* compares OUT itself with VR, so no divider slows the loop, and drives CLG through xrlg above
+* the replica diode xmcr. The threshold is thus the pair's balance rather than a Vgs, CLG needs
+* only about 0.3 V of swing, and OUT is the loop's one slow node, so no Miller network is needed.
+* Note that the threshold moves 4.5 times as far as VREF, about 30 mV between the stand-alone
+* buffer and the channel in overload, where the channel's return current lifts VREF.
+xrt1 VR TAP1 VSS rhigh w=0.5u l=92u ; 272 kOhm unit, the 2.45 MOhm string takes 0.55 uA of xmrl
 xrt2 TAP1 TAP2 VSS rhigh w=0.5u l=92u ; unit 2 of 7 above TAP
 xrt3 TAP2 TAP3 VSS rhigh w=0.5u l=92u ; unit 3 of 7 above TAP
 xrt4 TAP3 TAP4 VSS rhigh w=0.5u l=92u ; unit 4 of 7 above TAP
@@ -65,16 +68,27 @@ xrt5 TAP4 TAP5 VSS rhigh w=0.5u l=92u ; unit 5 of 7 above TAP
 xrt6 TAP5 TAP6 VSS rhigh w=0.5u l=92u ; unit 6 of 7 above TAP
 xrt7 TAP6 TAP VSS rhigh w=0.5u l=92u ; unit 7 of 7 above TAP
 xrt8 TAP TAP7 VSS rhigh w=0.5u l=92u ; unit 1 of 2 below TAP
-xrt9 TAP7 CLAMP VSS rhigh w=0.5u l=92u ; unit 2 of 2 below TAP
-xctop OUT TAP cap_cmim w=6u l=6u ; with xcbot and the pair's gate, about the string's 2/9
-xcbot TAP CLAMP cap_cmim w=10u l=10u ; see xctop
-xmctail CLT IREFP VDD VDD sg13_hv_pmos w=12u l=2u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u ; two units, 5 uA
-xmcp CLD TAP CLT VDD sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 16 um2 a side, offset about 1 mV, 4.5 mV at OUT
-xmcm CLG VREF CLT VDD sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; matches xmcp
-xmcd CLD CLD VSS VSS sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; wide, so CLG rests near VSS and xmcl is off below the threshold
-xmco CLG CLD VSS VSS sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; matches xmcd
-xmcl OUT CLG CLAMP VSS sg13_hv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; sinks the 45 uA source at CLG 0.9 V
-xrcm CLG CLZ VSS rppd w=1u l=40u ; about 10 kOhm, the zero that steadies the clamp loop
-xcm CLZ OUT cap_cmim w=4u l=4u ; clamp loop compensation
+xrt9 TAP7 VSS VSS rhigh w=0.5u l=92u ; unit 2 of 2 below TAP
+xctop VR TAP cap_cmim w=6u l=6u ; with xcbot and the pair's gate, about the string's 2/9
+xcbot TAP CLAMP cap_cmim w=10u l=10u ; see xctop; without the pair the string's pole sits inside the loop
+xmrtail RT IREFP VDD VDD sg13_hv_pmos w=6u l=2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; one unit, 2.5 uA
+xmrp RD TAP RT VDD sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 16 um2 a side, its offset counts 4.5 times at OUT
+xmrm RX VREF RT VDD sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; matches xmrp
+xmrd RD RD VSS VSS sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; long mirror for matching
+xmrx RX RD VSS VSS sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; matches xmrd
+xmrs VR RX VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; second stage, small so RX stays fast
+xmrl VR IREFP VDD VDD sg13_hv_pmos w=6u l=2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; one unit, 2.5 uA
+xcr RX VR cap_cmim w=13u l=13u ; Miller capacitor, 10% overshoot on a VREF step at ff_cold
+xcvr VR CLAMP cap_cmim w=10u l=10u ; holds VR while OUT kicks the fast pair's tail
+xmctail CLT IREFP VDD VDD sg13_hv_pmos w=36u l=2u ng=6 as=8.64p ad=6.84p ps=50.88u pd=38.28u ; six units, 15 uA
+xmcp CLD OUT CLT VDD sg13_hv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; wide for gain, its offset counts once at OUT
+xmcm CLG VR CLT VDD sg13_hv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; matches xmcp
+xmcd CLD CLD VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; small, so its diode node is fast
+xmco CLG CLD VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches xmcd
+xrlg CLG CLB VSS rhigh w=0.5u l=50u ; about 160 kOhm, sets the gain from OUT to CLG
+xmcb CLB IREFP VDD VDD sg13_hv_pmos w=6u l=2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; one unit, 2.5 uA into the replica
+xmcr CLB CLB VSS VSS sg13_hv_nmos w=1.5u l=0.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; xmcl carries about 15 uA at balance
+xmcsh CLG IREFP VDD VDD sg13_hv_pmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 0.6 uA into CLG moves the balance 10 mV below VR
+xmcl OUT CLG CLAMP VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; sinks the source current a few mV above VR
 
 .ends kisrail_buf
