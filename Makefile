@@ -6,8 +6,8 @@ DRAWN := $(patsubst layout/%.py,%,$(wildcard layout/kisrail_*.py))
 GDS := $(DRAWN:%=build/gds/%.gds)
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # Close views of the core in um: the input quad and the resistor array
-CORE_QUAD := 30,113,78,152
-CORE_ARRAY := -4,91,28,179
+CORE_QUAD := 30,103,78,142
+CORE_ARRAY := -4,81,28,169
 KLAYOUT := KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz
 
 .PHONY: all channel controller layout picture lvs-klayout nodeset crossings transitions flow linearity ripple plots test unit signoff clean

@@ -11,17 +11,16 @@ import draw  # noqa: E402
 SIZES = {
     "pair": ("pmosHV", "72u", "1.4u", 8),          # half of xinp or xinm
     "pair_dummy": ("pmosHV", "9u", "1.4u", 1),
-    "tail": ("pmosHV", "64u", "1u", 8),
+    "tail": ("pmosHV", "128u", "1u", 16),
     "ref_p": ("pmosHV", "16u", "1u", 2),           # xrefp, xrefpc, xgennsrc
-    "gen_p": ("pmosHV", "2u", "2u", 1),
     "gen_c": ("pmosHV", "2u", "5u", 1),
     "load": ("pmosHV", "5u", "4u", 1),
     "load_cascode": ("pmosHV", "10u", "1u", 2),
     "ped_mirror": ("pmosHV", "16u", "2u", 2),
     "ped_cascode": ("pmosHV", "20u", "1u", 2),
-    "sink": ("nmosHV", "9u", "13.5u", 1),          # xrefn, xgenpsink, xgencsink, a third of xsinkp or xsinkm
+    "sink": ("nmosHV", "6u", "13.5u", 1),          # xrefn, xgencsink, a fifth of xsinkp or xsinkm
     "fold_cascode": ("nmosHV", "10u", "2u", 2),    # xcascp, xcascm, xrefnc
-    "gen_n": ("nmosHV", "1.2u", "6u", 1),
+    "gen_n": ("nmosHV", "1.2u", "7u", 1),
     "pass": ("nmosHV", "48u", "1u", 8),
     "blocker": ("nmosHV", "10u", "0.5u", 2),
     "ped_sink": ("nmosHV", "80u", "8u", 2),        # half of xpedsnk or xpedsnkref
@@ -29,6 +28,7 @@ SIZES = {
     "unit": ("rppd", "2u", "7.5u"),
     "ped_bias_p": ("rhigh", "0.5u", "44u"),
     "ped_bias_n": ("rhigh", "0.5u", "48u"),
+    "ref_bias": ("rhigh", "0.5u", "22u"),
     "comp": ("cmim", "18u", "18u"),
 }
 
@@ -129,30 +129,31 @@ N1 = [Mos("pedsnk_a", "ped_sink", "VSS", "MID", "nedg"), None,
       Mos("pedsnk_b", "ped_sink", "VSS", "MID", "nedg"), None,
       Mos("pedsnkrefc", "ped_sink_cascode", "nedref", "nedg", "IREFN_PED")]
 RH = [Rhigh("pedrp", "ped_bias_p", "IREFP_PED", "pedpg"), Rhigh("pedrn", "ped_bias_n", "IREFN_PED", "nedg")]
-# The big-L sinks form a 3 x 3 common centroid: sinkp and sinkm each centre on refn.
-# MN and the pedestal blocker open the row next to node A's trunk, and the rows above start
-# as far in, so the 3 x 3 sink grid stays in columns.
+# The big-L sinks form a 4 x 3 grid with refn and gencsink in the middle row. Five units of
+# sinkp and five of sinkm have the same centroid, 0.4 of a column beside refn, since two odd
+# counts cannot both centre on one unit. MN and the pedestal blocker open the row next to node
+# A's trunk, and the rows above start as far in, so the grid stays in columns.
 PASS = [Mos("mn", "pass", "MID", "A", "G"), Mos("pedblk", "blocker", "pedblk", "A", "pedblk")]
 LEAD = sum(tile.right - tile.left + TILE_GAP for tile in PASS)
 N2 = [LEAD, Mos("sinkp_1", "sink", "VSS", "foldp", "IREFN_OTA"), Mos("sinkm_1", "sink", "VSS", "foldm", "IREFN_OTA"),
-      Mos("genpsink", "sink", "VSS", "vp2", "IREFN_OTA"),
+      Mos("sinkm_2", "sink", "VSS", "foldm", "IREFN_OTA"), Mos("sinkp_2", "sink", "VSS", "foldp", "IREFN_OTA"),
       Mos("cascp", "fold_cascode", "foldp", "mirror", "vn2"), Mos("cascm", "fold_cascode", "foldm", "G", "vn2")]
-N3 = [LEAD, Mos("sinkm_2", "sink", "VSS", "foldm", "IREFN_OTA"), Mos("refn", "sink", "VSS", "nrefmid", "IREFN_OTA"),
-      Mos("sinkp_2", "sink", "VSS", "foldp", "IREFN_OTA"),
+N3 = [LEAD, Mos("sinkm_3", "sink", "VSS", "foldm", "IREFN_OTA"), Mos("refn", "sink", "VSS", "nrefmid", "IREFN_OTA"),
+      Mos("sinkp_3", "sink", "VSS", "foldp", "IREFN_OTA"), Mos("gencsink", "sink", "VSS", "vpc", "IREFN_OTA"),
       Mos("refnc", "fold_cascode", "nrefmid", "IREFN_OTA", "vn2"), Mos("genn", "gen_n", "VSS", "vn2", "vn2")]
-N4 = PASS + [Mos("gencsink", "sink", "VSS", "vpc", "IREFN_OTA"), Mos("sinkp_3", "sink", "VSS", "foldp", "IREFN_OTA"),
-             Mos("sinkm_3", "sink", "VSS", "foldm", "IREFN_OTA")]
+N4 = PASS + [Mos("sinkp_4", "sink", "VSS", "foldp", "IREFN_OTA"), Mos("sinkm_4", "sink", "VSS", "foldm", "IREFN_OTA"),
+             Mos("sinkp_5", "sink", "VSS", "foldp", "IREFN_OTA"), Mos("sinkm_5", "sink", "VSS", "foldm", "IREFN_OTA")]
 # Input pair: a common-centroid quad over two rows, with dummy fingers at both ends.
 P1 = [Mos("pair_dummy_1", "pair_dummy", "VDD", "VDD", "VDD"), Mos("inp_a", "pair", "tail", "foldp", "A"),
       Mos("inm_a", "pair", "tail", "foldm", "REFIN"), Mos("pair_dummy_2", "pair_dummy", "VDD", "VDD", "VDD"),
-      Mos("tail", "tail", "VDD", "tailmid", "IREFP_OTA"), Mos("tailc", "tail", "tailmid", "tail", "vp2")]
+      Mos("tail", "tail", "VDD", "tailmid", "prefg"), Mos("tailc", "tail", "tailmid", "tail", "IREFP_OTA")]
 P2 = [Mos("pair_dummy_3", "pair_dummy", "VDD", "VDD", "VDD"), Mos("inm_b", "pair", "tail", "foldm", "REFIN"),
       Mos("inp_b", "pair", "tail", "foldp", "A"), Mos("pair_dummy_4", "pair_dummy", "VDD", "VDD", "VDD"), 2.0,
-      Mos("refp", "ref_p", "VDD", "prefmid", "IREFP_OTA"), Mos("refpc", "ref_p", "prefmid", "IREFP_OTA", "vp2"),
-      Mos("gennsrc", "ref_p", "VDD", "vn2", "IREFP_OTA")]
+      Mos("refp", "ref_p", "VDD", "prefmid", "prefg"), Mos("refpc", "ref_p", "prefmid", "prefg", "IREFP_OTA"),
+      Mos("gennsrc", "ref_p", "VDD", "vn2", "prefg"), Rhigh("refpr", "ref_bias", "prefg", "IREFP_OTA")]
 P3 = [Mos("loadp", "load", "VDD", "loadpmid", "mirror"), Mos("loadm", "load", "VDD", "loadmmid", "mirror"),
       Mos("loadpc", "load_cascode", "loadpmid", "mirror", "vpc"), Mos("loadmc", "load_cascode", "loadmmid", "G", "vpc"),
-      Mos("genp", "gen_p", "VDD", "vp2", "vp2"), Mos("genc", "gen_c", "VDD", "vpc", "vpc"),
+      Mos("genc", "gen_c", "VDD", "vpc", "vpc"),
       Mos("pedref1", "ped_mirror", "VDD", "pedref1", "pedpg"), Mos("pedsrc1", "ped_mirror", "VDD", "pedsrc1", "pedpg"),
       Mos("pedref2", "ped_cascode", "pedref1", "pedpg", "IREFP_PED"), Mos("pedsrc2", "ped_cascode", "pedsrc1", "pedblk", "IREFP_PED")]
 ROWS = [("N1", N1), ("RH", RH), ("N2", N2), ("N3", N3), ("N4", N4), ("P1", P1), ("P2", P2), ("P3", P3)]
@@ -165,7 +166,7 @@ WAYS = {
     "pedrp": {"left": "up", "right": "up"},
     "cascp": {"outer": "down"}, "cascm": {"outer": "down"},
     "refnc": {"outer": "down"}, "genn": {"inner": "up"},
-    "gencsink": {"gate": "down"}, "sinkp_3": {"gate": "down"}, "sinkm_3": {"gate": "down"},
+    "sinkp_4": {"gate": "down"}, "sinkm_4": {"gate": "down"}, "sinkp_5": {"gate": "down"}, "sinkm_5": {"gate": "down"},
     "mn": {"inner": "up"}, "pedblk": {"inner": "up"},
     "pair_dummy_1": {"inner": "up"}, "pair_dummy_2": {"inner": "up"},
     "tail": {"inner": "up"}, "tailc": {"inner": "up"},
@@ -175,7 +176,7 @@ WAYS = {
     "gennsrc": {"outer": "down", "gate": "down"},
     "loadp": {"gate": "down"}, "loadm": {"gate": "down"},
     "loadpc": {"outer": "down", "gate": "down"}, "loadmc": {"outer": "down", "gate": "down"},
-    "genp": {"gate": "down"}, "genc": {"gate": "down"},
+    "genc": {"gate": "down"},
     "pedref1": {"gate": "down"}, "pedsrc1": {"gate": "down"},
     "pedref2": {"outer": "down", "gate": "down"}, "pedsrc2": {"outer": "down", "gate": "down"},
 }
@@ -186,16 +187,16 @@ STRIP_OF = {"C0": "VSS", "C1": "VSS", "C3": "VSS", "C4": "VSS", "C5": "VSS", "C6
 TRACKS = {
     "C0": ["MID", "nedref"],
     "C1": ["nedg", "IREFN_PED"],
-    "C2": ["foldp", "foldm", "vp2", "mirror", "G", "IREFP_PED", "pedpg"],
-    "C3": ["foldp", "foldm", "nrefmid", "IREFN_OTA", "vn2"],
-    "C4": ["foldp", "foldm", "vpc", "IREFN_OTA", "vn2"],
+    "C2": ["foldp", "foldm", "mirror", "G", "IREFP_PED", "pedpg"],
+    "C3": ["foldp", "foldm", "nrefmid", "IREFN_OTA", "vn2", "vpc"],
+    "C4": ["foldp", "foldm", "IREFN_OTA", "vn2"],
     "C5": ["foldp", "foldm", "MID", "A", "G", "pedblk"],
-    "C6": ["A", "REFIN", "tail", "foldp", "foldm", "tailmid", "prefmid", "IREFP_OTA", "vp2", "vn2"],
-    "C7": ["mirror", "loadpmid", "loadmmid", "G", "vp2", "vpc", "pedpg", "pedref1", "pedsrc1", "IREFP_PED", "pedblk"],
+    "C6": ["A", "REFIN", "tail", "foldp", "foldm", "tailmid", "prefmid", "prefg", "IREFP_OTA", "vn2"],
+    "C7": ["mirror", "loadpmid", "loadmmid", "G", "vpc", "pedpg", "pedref1", "pedsrc1", "IREFP_PED", "pedblk"],
     "C8": [],
 }
 LEFT_TRUNKS = ["MID", "REFIN", "A"]  # from the resistor array, the first nearest to it
-RIGHT_TRUNKS = ["foldp", "foldm", "IREFN_OTA", "vn2", "vp2", "vpc", "mirror", "G", "pedblk", "IREFP_PED", "pedpg"]
+RIGHT_TRUNKS = ["foldp", "foldm", "IREFN_OTA", "vn2", "vpc", "mirror", "G", "pedblk", "IREFP_PED", "pedpg"]
 
 # RESISTOR ARRAY GEOMETRY
 # Units stand upright in rows at a pitch of UNIT_PITCH. Rows 1 to 5 sit over one n-well tied to INP,
@@ -227,7 +228,7 @@ for number, (row_name, tiles) in enumerate(ROWS):
     y += channel_height(channel)
     row_base[row_name] = y
     x = X_BLOCK + 1.0
-    first = None
+    first = mos_end = None
     for tile in tiles:
         if tile is None:
             ties.append((x + 0.6, y))
@@ -239,9 +240,11 @@ for number, (row_name, tiles) in enumerate(ROWS):
         tile.draw(x - tile.left, y)
         first = x if first is None else first
         x += tile.right - tile.left + TILE_GAP
+        mos_end = x if isinstance(tile, Mos) else mos_end
     height = max(tile.height for tile in tiles if isinstance(tile, (Mos, Rhigh)))
+    # Thick oxide ends at the last transistor, so a resistor at the end of a row stays outside it.
     if row_name != "RH":
-        rect("ThickGateOx", first - 0.8, y + 0.2, x, y + height - 0.1)
+        rect("ThickGateOx", first - 0.8, y + 0.2, mos_end, y + height - 0.1)
     y += height
 channel_base["C8"] = y
 y += channel_height("C8")

@@ -42,12 +42,12 @@ xst1 T INJ_EN nt VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.6
 xst2 VDD INJ_ENB nt VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * START-UP HOLD
-* MID is tied to VREF until the OTA's PMOS reference line has been up for about 1 us. While VDD
-* rises, that line collapses under its NMOS sink until the PMOS side of this block delivers, and
-* when it recovers, G runs to about 1.7 V and MN drove OUT to 2 V and more. Holding MID at VREF
-* rather than OUT at VSS keeps the buffer out of saturation, whose recovery overshot by 0.4 V.
-* The hold watches the line itself, so a slow ramp is covered too, and it depends on VDD alone,
-* so it never acts while VDDD is absent.
+* MID is tied to VREF until the OTA's PMOS reference line has been up for about 1.3 us. The OTA
+* itself comes up clean, but the trim DAC's cascode biases settle for about 4 us after VDD and
+* lift MID by up to 60 mV meanwhile, which took OUT to 1.45 V at ss_cold without the hold.
+* Holding MID at VREF rather than OUT at VSS keeps the buffer out of saturation, whose recovery
+* overshot by 0.4 V. The hold watches the line itself, so a slow ramp is covered too, and it
+* depends on VDD alone, so it never acts while VDDD is absent.
 xwatchn line_down IREFP_OTA VSS VSS sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; on once the line sits a PMOS Vsg under VDD
 xwatchp line_down VSS VDD VDD sg13_hv_pmos w=0.3u l=60u as=0.102p ad=0.102p ps=1.28u pd=1.28u        ; about 0.5 uA load
 xemptyn hold_top line_down VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; empties the delay at once while the line is down

@@ -9,7 +9,7 @@ xota VDD VSS A REFIN G IREFP_OTA IREFN_OTA kisrail_ota
 xmn A G MID VSS sg13_hv_nmos w=48u l=1u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u    ; Vdsat under 0.2 V at 28 uA, ss 110 C; inner drains on A
 
 * LOOP COMPENSATION
-xccomp G VSS cap_cmim w=18u l=18u                 ; 0.49 pF, crossover 3.5 to 6 MHz at tt
+xccomp G VSS cap_cmim w=18u l=18u                 ; 0.49 pF, crossover 3 to 8.5 MHz at tt
 
 * RESISTOR ARRAY
 * Each resistor is a string of 1 kOhm rppd units, so the ratios track. Dummies end every row.
