@@ -315,3 +315,42 @@ and the item stands in ``signoff/pending``.
      - wording
      - The opening says how the findings were made.
      - Reading.
+   * - RV8
+     - The start-up hold in the bias block covered the OTA's collapsing PMOS
+       reference with a clamp device on MID, leaving the root cause in the OTA.
+     - a workaround in the signal path
+     - The OTA's PMOS reference line now gates its own cascode, with the mirror
+       gate one rhigh drop above it, so the line follows VDD up and the vp2
+       generator is gone. The hold stays: without it OUT peaked at 1.365 V (tt)
+       and 1.446 V (ss_cold), because the DAC's cascode biases settle for about
+       5 us after VDD, while every OTA node settles within 1.5 us. With it the
+       peak is 1.304 to 1.310 V. Both were run with the buffer's clamp device
+       taken out of a schematic copy, so the row does not lean on the clamp.
+     - ``startup`` (rows ``startup``, ``startup_edge`` and ``startup_peak``) at
+       every corner.
+   * - RV9
+     - Noise 21.81 uVrms at tt against the 20 uVrms stretch; about 9 uVrms from
+       the buffer, and the OTA not tried.
+     - stretch
+     - The OTA's tail doubled to 40 uA and its folding sinks at a higher
+       overdrive, the buffer's pair at 20 uA and 64 um by 1 um a side with
+       quieter loads and a 10 kOhm unit divider. A wider OTA pair was not taken,
+       because it raised cin to 0.73 pF. The OTA's share fell from 16.3 to 12.8
+       uVrms and the buffer's from about 10 to 5.2 uVrms (per-device noise
+       summary at tt, core and buffer extracted).
+     - ``noise`` (stretch row) and ``idd``.
+   * - RV11
+     - rppd vmax warnings at hot and skewed corners, and 25 fF from A (23 fF
+       from REFIN) to VDD in the extraction, both unexplained.
+     - unknown margin on cin, DR1 and the resistor model
+     - The kit's rppd and rhigh cards set no vmax, so the model's default of
+       9.9e9 V applies, and the warnings come from solver iterates in the first
+       Newton attempt or in gmin stepping (4 at tt, 52 at ff_cold, none at
+       ss). At the final operating point no resistor sees more than 3.6 V to
+       its body. Of the 24.6 fF from A to VDD, 17.6 fF is the input pair's
+       channel area counted again at the poly-over-well rate by the kit's
+       extraction rules (201.6 um2 at 87.4 aF/um2), on top of the model's gate
+       capacitance, so cin_core reads about 0.018 pF high. Nothing real needed
+       mending.
+     - The dc bench's logs at every corner; a Magic extraction of the core with
+       and without the pair's PCells (0.2 fF of the 17.6 fF is real poly).
