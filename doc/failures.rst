@@ -159,8 +159,22 @@ OUT overshoot at start-up
   4. A gate filled at once and emptied through the RC: 1.30 V at ss_cold full scale, equal
      to the settled value, and 1.02 V at zero current from the buffer's own start.
 
-  The right repair is a PMOS reference inside the OTA that cannot collapse (stacked diodes,
-  as in the bias block), which changes the drawn core and is left for a later layout pass.
+  The root cause was later repaired inside the OTA (next note). The hold stays, for the
+  trim DAC's bias settling.
+
+OTA reference collapse repaired
+-------------------------------
+
+- Seen in ``startup`` with the hold taken out of a copy: OUT reached 2.33 V at tt with the
+  old OTA (schematic).
+- Cause: the cascode of the OTA's PMOS reference and tail was gated by vp2 from the NMOS
+  side, which arrived only near 2.5 V of VDD, so the line sat at 0.03 V through the ramp.
+- Fix: the line gates its own cascode, and the mirror gate sits one rhigh drop (about
+  70 kOhm) above it, so the reference needs only its own sink and follows VDD up. Without
+  the hold OUT still peaked at 1.365 V (tt) and 1.446 V (ss_cold), now from the DAC's
+  cascode biases (VBPC and VCN), which settle for about 5 us after VDD while every OTA node
+  has settled by 1.5 us. The hold therefore stays (1.304 to 1.310 V with it, buffer clamp
+  device taken out of the copy).
 
 Transient stops at quiet logic edges
 ------------------------------------
@@ -209,8 +223,13 @@ Input noise over the stretch goal
 
 - Cause: with the buffer's share gone entirely the total would be 19.8 uVrms, so the goal
   needs the OTA of the drawn core to be quieter (a wider input pair and quieter folding sinks,
-  which add to node A's capacitance) or a redesigned buffer. The design is unchanged, and the
-  row stays printed as missed at 21.81 uVrms.
+  which add to node A's capacitance) or a redesigned buffer. The design was left unchanged
+  then, and the row stayed printed as missed at 21.81 uVrms.
+- Later fix: the buffer's pair went to 20 uA and 64 um by 1 um a side with quieter loads and
+  a 10 kOhm unit divider (buffer share 10.3 to 5.2 uVrms, 9.5 uA more), and the OTA's tail
+  to 40 uA with its folding sinks at a higher overdrive (OTA share 16.3 to 12.8 uVrms,
+  15 uA more). A 1.5 times wider OTA pair gave 11.8 uVrms but raised cin from 0.51 to
+  0.73 pF and was not taken. The total is 17.15 uVrms at tt (core and buffer extracted).
 
 Output clamp too slow for a step
 --------------------------------
