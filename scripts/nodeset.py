@@ -9,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build" / "nodeset"
 OUTPUT = ROOT / "benches" / "nodeset.spice"
+STDCELL_SPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 HEADER = ("* Written by scripts/nodeset.py (make nodeset) from operating points of the dc bench at trim codes\n"
           "* 0, 16 and 31, at ss and 60 C, ff_cold and tt. These are starting values for the solver only.\n"
           "* The nodes of each trim bit follow that bit of the trim parameter. ss_cold and ss_hot share the\n"
@@ -109,7 +110,7 @@ def with_controller(deck):
     held, full = channel_line("env_held.spice"), channel_line("env.spice")
     if deck.count(held) != 1:
         raise NodesetError("the dc deck does not place the held channel once")
-    return deck.replace(held, full)
+    return deck.replace(held, f".include {STDCELL_SPICE}\n{full}")
 
 
 def operating_points(corner, temp):

@@ -14,7 +14,7 @@ def test_held_channel_is_swapped_for_the_full_one():
     deck = f"title\nvsupply VDD 0 3.3\n{held}\n.control\nop\n.endc\n"
     swapped = nodeset.with_controller(deck)
     assert full in swapped and held not in swapped
-    assert swapped.count("\n") == deck.count("\n")
+    assert f".include {nodeset.STDCELL_SPICE}\n{full}" in swapped
 
 
 def test_deck_without_the_held_channel_or_with_two_is_refused():
