@@ -66,7 +66,8 @@ end
 print peak_100mv_v peak_250mv_v recovery_us startup_peak_v recovery_100_us recovery_250_us
 dc vin_alone 0.54 0.58 0.0005
 meas dc clamp_current find i(vclamp_alone) when v(alone_out)=1.33
+meas dc clamp_level_v find v(alone_out) when i(vclamp_alone)=1u
 let clamp_current_ua = clamp_current * 1e6
-print clamp_current_ua
+print clamp_current_ua clamp_level_v
 .endc
 .end

@@ -16,9 +16,9 @@ SIZES = {
     "ref_p": ("pmosHV", "12u", "2u", 4),
     "unit_p": ("pmosHV", "6u", "2u", 2),
     "diode_p": ("pmosHV", "2u", "4u", 1),
-    "clamp_pair": ("pmosHV", "8u", "2u", 2),       # xmrp, xmrm
+    "clamp_pair": ("pmosHV", "40u", "4u", 4),      # xmrp, xmrm
     "fast_pair": ("pmosHV", "32u", "1u", 4),
-    "shift_p": ("pmosHV", "1.5u", "2u", 1),
+    "shift_n": ("nmosHV", "1u", "8u", 1),
     "clamp_tail": ("pmosHV", "36u", "2u", 6),
     "load": ("pmosHV", "8u", "4u", 2),
     "load_cascode": ("pmosHV", "18u", "1u", 6),
@@ -31,19 +31,20 @@ SIZES = {
     "stack_n": ("nmosHV", "10u", "1u", 2),
     "weak_n": ("nmosHV", "1u", "7u", 1),
     "driver": ("nmosHV", "48u", "1u", 8),
-    "clamp_mirror": ("nmosHV", "8u", "2u", 1),     # xmrd, xmrx
+    "clamp_mirror": ("nmosHV", "20u", "10u", 2),   # xmrd, xmrx
     "small_n": ("nmosHV", "2u", "1u", 1),
+    "fast_mirror": ("nmosHV", "4u", "1u", 1),
     "replica": ("nmosHV", "1.5u", "0.5u", 1),
     "clamp": ("nmosHV", "10u", "0.5u", 2),
     "divider": ("rppd", "2u", "76u"),
-    "string": ("rhigh", "0.5u", "92u"),
+    "string": ("rhigh", "2u", "92u"),
     "rz": ("rppd", "2u", "7.5u"),
     "rlg": ("rhigh", "0.5u", "50u"),
     "miller": ("cmim", "30u", "30u"),
     "tap_top": ("cmim", "6u", "6u"),
     "tap_bottom": ("cmim", "10u", "10u"),
-    "ref_miller": ("cmim", "13u", "13u"),
-    "vr_hold": ("cmim", "10u", "10u"),
+    "ref_miller": ("cmim", "20u", "20u"),
+    "vr_hold": ("cmim", "20u", "20u"),
 }
 
 TRACK_PITCH = 0.8
@@ -108,7 +109,7 @@ class Mos:
 
 TILE_GAP = 1.2
 # Extra room before a tile whose stubs would meet another row's in a channel
-SHIFT = {"co": 1.5, "cl": 1.0}
+SHIFT = {"rd": 1.5, "rs": 1.5, "co": 3.0, "csh": 3.5, "cl": 2.5}
 
 # ROWS OF THE TRANSISTOR BLOCK
 # Each row is placed left to right, from the bottom. The sinks straddle their reference, the
@@ -122,16 +123,16 @@ N2 = [Mos("ncasp", "fold_cascode", "FOLDP", "STAGE1", "VBNC"), Mos("ncasm", "fol
       Mos("ncasm2", "fold_cascode", "CASM", "MIRROR", "VBNC2"), Mos("nbnc2", "stack_n", "VBNC", "VBNC2", "VBNC2"),
       Mos("nbnc", "weak_n", "VSS", "VBNC", "VBNC"), Mos("rd", "clamp_mirror", "VSS", "RD", "RD"),
       Mos("rx", "clamp_mirror", "VSS", "RX", "RD"), Mos("rs", "small_n", "VSS", "VR", "RX"),
-      Mos("cd", "small_n", "VSS", "CLD", "CLD"), Mos("co", "small_n", "VSS", "CLG", "CLD"),
+      Mos("cd", "fast_mirror", "VSS", "CLD", "CLD"), Mos("co", "fast_mirror", "VSS", "CLG", "CLD"),
+      Mos("csh", "shift_n", "VSS", "CLG", "IREFN"),
       Mos("cr", "replica", "VSS", "CLB", "CLB"), Mos("drv", "driver", "VSS", "OUT", "STAGE1"),
       Mos("cl", "clamp", "CLAMP", "OUT", "CLG")]
 P1 = [Mos("tail", "tail", "VDD", "TAILC", "IREFP"), Mos("tailc", "tail_cascode", "TAILC", "TAIL", "VBPC"),
       Mos("pref", "ref_p", "VDD", "IREFP", "IREFP"), Mos("pbnc", "unit_p", "VDD", "VBNC2", "IREFP"),
       Mos("pbpc", "diode_p", "VDD", "VBPC", "VBPC"), Mos("rtail", "unit_p", "VDD", "RT", "IREFP"),
       Mos("rp", "clamp_pair", "RT", "RD", "TAP"), Mos("rm", "clamp_pair", "RT", "RX", "VREF"),
-      Mos("rl", "unit_p", "VDD", "VR", "IREFP"), Mos("cp", "fast_pair", "CLT", "CLD", "OUT"),
-      Mos("cm", "fast_pair", "CLT", "CLG", "VR"), Mos("cb", "unit_p", "VDD", "CLB", "IREFP"),
-      Mos("csh", "shift_p", "VDD", "CLG", "IREFP")]
+      Mos("rl", "ref_p", "VDD", "VR", "IREFP"), Mos("cp", "fast_pair", "CLT", "CLD", "OUT"),
+      Mos("cm", "fast_pair", "CLT", "CLG", "VR"), Mos("cb", "unit_p", "VDD", "CLB", "IREFP")]
 P2 = [Mos("loadm", "load", "VDD", "LOADM", "MIRROR"), Mos("loadp", "load", "VDD", "LOADP", "MIRROR"),
       Mos("pcasm", "load_cascode", "LOADM", "MIRROR", "VBPC"), Mos("pcasp", "load_cascode", "LOADP", "STAGE1", "VBPC"),
       Mos("src", "source", "VDD", "SRCC", "IREFP"), Mos("srcc", "source_cascode", "SRCC", "OUT", "VBPC"),
@@ -147,7 +148,8 @@ DEFAULT_WAY = {"outer": "up", "inner": "up", "gate": "up"}
 WAYS = {
     **{name: {"outer": "down"} for name in ("sinkp_a", "sinkm_a", "nref", "sinkm_b", "sinkp_b", "nbpc")},
     **{name: {"outer": "down"} for name in ("ncasp", "ncasm", "nbnc", "rd", "rx", "rs", "cd", "co", "cr", "drv")},
-    **{name: {"inner": "down"} for name in ("pbnc", "rp", "rm", "cp", "cm", "ctail", "csh")},
+    **{name: {"inner": "down"} for name in ("pbnc", "rp", "rm", "cp", "cm", "ctail")},
+    "csh": {"outer": "down", "gate": "down"},
     **{name: {"inner": "down"} for name in ("inp_a", "inm_a", "inm_b", "inp_b")},
 }
 STRIP_OF = {"C0": "VSS", "C1": "VSS", "C2": "VSS", "C3": "VDD", "C4": "VDD", "C5": "TAIL"}
@@ -169,7 +171,7 @@ RIGHT_TRUNKS = ["FOLDP", "FOLDM", "VBPC", "MIRROR", "IREFP", "TAIL"]
 # The divider stands in one row of upright units over substrate, the string beside it, then Rz
 # and the clamp's zero resistor.
 DIVIDER_PITCH = 3.2
-STRING_PITCH = 2.0
+STRING_PITCH = 3.2
 DIVIDER_LENGTH = 76.0
 STRING_LENGTH = 92.0
 STRING_X = 10 * DIVIDER_PITCH + 2.0
@@ -320,16 +322,11 @@ def divider_head(position, end):
 
 
 def string_head(position, end):
-    return head(STRING_X + position * STRING_PITCH, 0.5, STRING_LENGTH, end, array_y)
-
-
-def bridge_m1(a, b, net):
-    (x1, y1), (x2, _) = a, b
-    rect("Metal1", min(x1, x2) - 0.25, y1 - 0.2, max(x1, x2) + 0.25, y1 + 0.2, net)
+    return head(STRING_X + position * STRING_PITCH, 2.0, STRING_LENGTH, end, array_y)
 
 
 def bridge_divider(a, b, net):
-    """Adjacent divider heads, joined clear of the contacts that straps put on the heads."""
+    """Adjacent heads of 2 um units, joined clear of the contacts that straps put on the heads."""
     (x1, y1), (x2, _) = a, b
     rect("Metal1", min(x1, x2) + 0.7, y1 - 0.15, max(x1, x2) - 0.7, y1 + 0.15, net)
 
@@ -360,7 +357,7 @@ bridge_divider(divider_head(5, "high"), divider_head(4, "high"), "DIV6")
 STRING_NODES = ["TAP1", "TAP2", "TAP3", "TAP4", "TAP5", "TAP6", "TAP", "TAP7"]
 for position, node in enumerate(STRING_NODES):
     end = "high" if position % 2 == 0 else "low"
-    bridge_m1(string_head(position, end), string_head(position + 1, end), node)
+    bridge_divider(string_head(position, end), string_head(position + 1, end), node)
 
 # Dummies and their body strips
 for position in (0, 9):
@@ -444,7 +441,7 @@ CAPS = [("miller", "ZC", "OUT", cap_x, cap_y),
         ("tap_bottom", "TAP", "CLAMP", cap_x, cap_y + 33.0),
         ("tap_top", "VR", "TAP", cap_x, cap_y + 46.0),
         ("ref_miller", "RX", "VR", cap_x, cap_y + 55.0),
-        ("vr_hold", "VR", "CLAMP", cap_x, cap_y + 71.0)]
+        ("vr_hold", "VR", "CLAMP", cap_x, cap_y + 78.0)]
 cap_points = {}
 for size, top_net, bottom_net, x_cap, y_cap in CAPS:
     side = float(SIZES[size][1][:-1])

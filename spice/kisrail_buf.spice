@@ -58,37 +58,39 @@ xrfdummy2 VSS VSS VSS rppd w=2u l=76u ; dummy, row end
 * compares OUT itself with VR, so no divider slows the loop, and drives CLG through xrlg above
 * the replica diode xmcr. The threshold is thus the pair's balance rather than a Vgs, CLG needs
 * only about 0.3 V of swing, and OUT is the loop's one slow node, so no Miller network is needed.
-* Note that the threshold moves 4.5 times as far as VREF, about 30 mV between the stand-alone
-* buffer and the channel in overload, where the channel's return current lifts VREF.
-xrt1 VR TAP1 VSS rhigh w=0.5u l=92u ; 272 kOhm unit, the 2.45 MOhm string takes 0.55 uA of xmrl
-xrt2 TAP1 TAP2 VSS rhigh w=0.5u l=92u ; unit 2 of 7 above TAP
-xrt3 TAP2 TAP3 VSS rhigh w=0.5u l=92u ; unit 3 of 7 above TAP
-xrt4 TAP3 TAP4 VSS rhigh w=0.5u l=92u ; unit 4 of 7 above TAP
-xrt5 TAP4 TAP5 VSS rhigh w=0.5u l=92u ; unit 5 of 7 above TAP
-xrt6 TAP5 TAP6 VSS rhigh w=0.5u l=92u ; unit 6 of 7 above TAP
-xrt7 TAP6 TAP VSS rhigh w=0.5u l=92u ; unit 7 of 7 above TAP
-xrt8 TAP TAP7 VSS rhigh w=0.5u l=92u ; unit 1 of 2 below TAP
-xrt9 TAP7 VSS VSS rhigh w=0.5u l=92u ; unit 2 of 2 below TAP
+* Note that the threshold moves 4.5 times as far as VREF. In the channel VREF sits 4 mV above its
+* source at full scale and 8 mV with 250 mV held, so VR is 17 to 35 mV above its stand-alone value.
+* A low-pass on VREF does not help: the first overshoot comes before VREF has moved, and the gate
+* of xmrm, coupled to its well, lifts a filtered VREF during the VDD ramp.
+xrt1 VR TAP1 VSS rhigh w=2u l=92u ; 64 kOhm unit, the 577 kOhm string takes 2.3 uA of xmrl
+xrt2 TAP1 TAP2 VSS rhigh w=2u l=92u ; unit 2 of 7 above TAP
+xrt3 TAP2 TAP3 VSS rhigh w=2u l=92u ; unit 3 of 7 above TAP
+xrt4 TAP3 TAP4 VSS rhigh w=2u l=92u ; unit 4 of 7 above TAP
+xrt5 TAP4 TAP5 VSS rhigh w=2u l=92u ; unit 5 of 7 above TAP
+xrt6 TAP5 TAP6 VSS rhigh w=2u l=92u ; unit 6 of 7 above TAP
+xrt7 TAP6 TAP VSS rhigh w=2u l=92u ; unit 7 of 7 above TAP
+xrt8 TAP TAP7 VSS rhigh w=2u l=92u ; unit 1 of 2 below TAP
+xrt9 TAP7 VSS VSS rhigh w=2u l=92u ; unit 2 of 2 below TAP
 xctop VR TAP cap_cmim w=6u l=6u ; with xcbot and the pair's gate, about the string's 2/9
 xcbot TAP CLAMP cap_cmim w=10u l=10u ; see xctop; without the pair the string's pole sits inside the loop
 xmrtail RT IREFP VDD VDD sg13_hv_pmos w=6u l=2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; one unit, 2.5 uA
-xmrp RD TAP RT VDD sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 16 um2 a side, its offset counts 4.5 times at OUT
-xmrm RX VREF RT VDD sg13_hv_pmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; matches xmrp
-xmrd RD RD VSS VSS sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; long mirror for matching
-xmrx RX RD VSS VSS sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; matches xmrd
+xmrp RD TAP RT VDD sg13_hv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 160 um2 a side, its offset counts 4.5 times at OUT
+xmrm RX VREF RT VDD sg13_hv_pmos w=40u l=4u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; matches xmrp
+xmrd RD RD VSS VSS sg13_hv_nmos w=20u l=10u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; 200 um2, long for matching
+xmrx RX RD VSS VSS sg13_hv_nmos w=20u l=10u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; matches xmrd
 xmrs VR RX VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; second stage, small so RX stays fast
-xmrl VR IREFP VDD VDD sg13_hv_pmos w=6u l=2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; one unit, 2.5 uA
-xcr RX VR cap_cmim w=13u l=13u ; Miller capacitor, 10% overshoot on a VREF step at ff_cold
-xcvr VR CLAMP cap_cmim w=10u l=10u ; holds VR while OUT kicks the fast pair's tail
+xmrl VR IREFP VDD VDD sg13_hv_pmos w=12u l=2u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u ; two units, 5 uA for the string and xmrs
+xcr RX VR cap_cmim w=20u l=20u ; Miller capacitor, well inside the pole of the long mirror
+xcvr VR CLAMP cap_cmim w=20u l=20u ; holds VR within 3 mV while OUT kicks the fast pair's tail
 xmctail CLT IREFP VDD VDD sg13_hv_pmos w=36u l=2u ng=6 as=8.64p ad=6.84p ps=50.88u pd=38.28u ; six units, 15 uA
 xmcp CLD OUT CLT VDD sg13_hv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; wide for gain, its offset counts once at OUT
 xmcm CLG VR CLT VDD sg13_hv_pmos w=32u l=1u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; matches xmcp
-xmcd CLD CLD VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; small, so its diode node is fast
-xmco CLG CLD VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; matches xmcd
+xmcd CLD CLD VSS VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 4 um2, a larger mirror makes the clamp loop ring
+xmco CLG CLD VSS VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; matches xmcd
 xrlg CLG CLB VSS rhigh w=0.5u l=50u ; about 160 kOhm, sets the gain from OUT to CLG
 xmcb CLB IREFP VDD VDD sg13_hv_pmos w=6u l=2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; one unit, 2.5 uA into the replica
 xmcr CLB CLB VSS VSS sg13_hv_nmos w=1.5u l=0.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; xmcl carries about 15 uA at balance
-xmcsh CLG IREFP VDD VDD sg13_hv_pmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 0.6 uA into CLG moves the balance 10 mV below VR
+xmcsh CLG IREFN VSS VSS sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 0.5 uA out of CLG moves the balance 8 mV above VR
 xmcl OUT CLG CLAMP VSS sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; sinks the source current a few mV above VR
 
 .ends kisrail_buf
