@@ -354,3 +354,21 @@ and the item stands in ``signoff/pending``.
        mending.
      - The dc bench's logs at every corner; a Magic extraction of the core with
        and without the pair's PCells (0.2 fF of the 17.6 fF is real poly).
+   * - DR23
+     - A clamp ceiling of 1.5 V lay above the start-up row's 1.4 V, and a Vgs
+       threshold moves 42 to 124 mV over temperature against the 70 mV window
+       between 1.33 V and 1.4 V.
+     - blocks the start-up row or clips full scale
+     - One ceiling of 1.4 V, with the threshold at 4.5 x VREF made by an rhigh
+       string and a reference amplifier with a 160 um2 pair, compared with OUT
+       by a fast pair that drives the clamp device at OUT.
+     - ``overload`` at every corner with own rows for the peaks at 100 mV and
+       250 mV, the recovery and the clamp's current at 1.33 V. The peaks are
+       missed by 10 to 69 mV after three recorded attempts and stand in
+       ``signoff/pending``; the recovery and the current are met.
+   * - RV7
+     - A 100 mV drop drove OUT to 2.30 V at ss_hot and 2.3 to 2.6 V elsewhere.
+     - stresses the ADC
+     - The output clamp of DR23. OUT now peaks at 1.41 to 1.42 V with a 100 mV
+       drop and settles near 1.35 V.
+     - ``overload`` at every corner.

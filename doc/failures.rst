@@ -240,7 +240,7 @@ Output clamp too slow for a step
 - Cause: the comparator watched a tap at 2/9 of OUT and needed tens of millivolts there
   to steer, so the clamp device took 20 to 30 ns to turn on while OUT slewed at 9 to
   13 V/us.
-- Fix: see the next notes on the clamp. More comparator current alone helps only slowly.
+- Fix: see the attempts below. More comparator current alone helps only slowly.
 
 Replica limiter in the pull-up path
 -----------------------------------
@@ -310,3 +310,41 @@ Trim decks with a conditional channel
   decks, which ngspice reads through three levels of includes.
 - Fix: each environment file places its own channel, and the script that writes the
   starting values swaps the held channel's line for the full one.
+
+Output clamp attempts against the 1.4 V ceiling
+-----------------------------------------------
+
+The rows ``overload_peak_100mv`` and ``overload_peak_250mv`` are still missed. Three attempts
+were made after the slow first clamp above, each run on the buffer's extraction in the
+``overload`` bench at the four corners.
+
+1. The tap at 2/9 of OUT with two resistor-loaded gain stages, the clamp sinking from the
+   output stage's cascode node: the loop limit-cycled. The sink emptied the cascode node's
+   large capacitance, cut the cascode off, and OUT fell when the clamp let go. The clamp
+   sinks from OUT since.
+2. OUT compared directly with VR = 4.5 x VREF by a fast 15 uA pair, VR held by a small
+   two-stage amplifier, the pair driving the clamp gate through 160 kOhm on a replica diode:
+   the step peaks fell to 1.39 to 1.41 V and the peak during the VDD ramp with 250 mV held
+   was 1.44 to 1.46 V. Over 8 mismatch samples at tt the clamp level spread from 1.315 to
+   1.356 V and one sample clamped at 1.3275 V, inside the signal range, from the reference
+   amplifier's offset multiplied by 4.5 and from the rhigh string's scatter (about 0.8 % a
+   unit at w = 0.5 um, 6.7 mV sigma at OUT). Not kept.
+3. The reference pair at 160 um2 a side with a long mirror, the string in w = 2 um units
+   (0.38 % a unit), the fast pair's mirror at 4u/1u and a 20 um square hold capacitor on VR:
+   the level over 8 samples at tt lies between 1.338 and 1.351 V (sigma 4.3 mV), so the clamp
+   stays off in range. The peaks are 1.4095 to 1.4176 V at 100 mV and 1.4579 to 1.4693 V with
+   250 mV held through the ramp (the 250 mV step alone 1.4117 to 1.4183 V). Kept as the best,
+   since a clamp that cuts into the range is worse than one that overshoots.
+
+- Cause of the remaining miss: the threshold is a ratio of VREF, and the channel's return
+  current lifts VREF through its 100 Ohm source by 3.8 mV at full scale, 7.7 mV with 250 mV
+  held and up to 12.7 mV during the ramp (the bias block's start-up hold), which the ratio
+  multiplies by 4.5. The clamp loop adds about 30 mV of overshoot on a 10 ns step.
+- Tried and dropped in attempt 3: a low-pass filter on the reference amplifier's VREF input
+  did not change the step peak, which comes about 40 ns after the step before VREF moves, and
+  the pair's gate coupling to its well lifted the filtered node by 0.35 to 0.5 V during the
+  VDD ramp (2.08 V peak extracted). Capacitors or RC networks from OUT or from the clamp gate
+  raised the step peak (1.414 to 1.571 V, schematic). A larger fast mirror rang for 10 ns.
+- Left open: a threshold that does not scale with VREF needs a second reference, which the
+  buffer does not have; and a hold that does not dump MN's surge into VREF needs the trim
+  DAC's bias to start faster.
