@@ -4,12 +4,12 @@ Kisrail output clamp under overload
 * STIMULUS
 * Two transients share the deck. With ramp_on at 1, VDD ramps from 0 between 0.2 us and 1.2 us
 * with a 250 mV drop held. With ramp_on at 0, the drop steps from full scale to 100 mV and
-* back at 1 us and 4 us, then to 250 mV and back to mid-scale at 8 us and 11 us, 10 ns edges.
+* back at 0.5 us and 2 us, then to 250 mV and back to mid-scale at 4.5 us and 6 us, 10 ns edges.
 vrampon ramp_on 0 dc 1
 vcm rail_stim rail_source dc 0
 bps vdd_stim vdd_source v = -{vdd} * v(ramp_on) * (1 - min(max((time - 0.2u) / 1u, 0), 1))
 vpsd vddd_stim vddd_source dc 0
-vwave load_wave 0 dc 5 pwl(0 5 1u 5 1.01u 10 4u 10 4.01u 5 8u 5 8.01u 25 11u 25 11.01u 2.5)
+vwave load_wave 0 dc 5 pwl(0 5 0.5u 5 0.51u 10 2u 10 2.01u 5 4.5u 5 4.51u 25 6u 25 6.01u 2.5)
 bload shunt_lo 0 i = v(ramp_on) * 25 + (1 - v(ramp_on)) * v(load_wave)
 vclk clk_drive 0 dc 0
 vrst rst_drive 0 dc 0 pwl(0 0 100n 0 101n {vddd})
@@ -33,27 +33,27 @@ vclamp_alone alone_clamp 0 dc 0
 xalone alone_vdd 0 alone_in alone_vref alone_out alone_irefp alone_irefn alone_clamp kisrail_buf
 
 .options method=gear trtol=1
-.tran 2n 15u 0 5n
+.tran 2n 9u 0 5n
 
 * Recovery counts from the end of each overload until OUT stays within 10 mV (0.5 mV at the
-* input) of the value that it settles to, read 3.9 us later.
+* input) of the value that it settles to, read 2.4 us (100 mV) and 2.9 us (250 mV) later.
 .control
 save v(out) v(alone_out) i(vclamp_alone)
-tran 2n 11u 0 5n
-meas tran startup_peak max v(out) from=0.2u to=11u
+tran 2n 8u 0 5n
+meas tran startup_peak max v(out) from=0.2u to=8u
 set first = $curplot
 alter vrampon dc = 0
-tran 2n 15u 0 5n
-meas tran peak_100mv_v max v(out) from=1u to=8u
-meas tran peak_step_250 max v(out) from=8u to=15u
-meas tran settled_100 find v(out) at=7.9u
-meas tran settled_250 find v(out) at=14.9u
+tran 2n 9u 0 5n
+meas tran peak_100mv_v max v(out) from=0.5u to=4.5u
+meas tran peak_step_250 max v(out) from=4.5u to=9u
+meas tran settled_100 find v(out) at=4.4u
+meas tran settled_250 find v(out) at=8.9u
 let outside_100 = abs(v(out) - settled_100) gt 0.01
 let outside_250 = abs(v(out) - settled_250) gt 0.01
-meas tran end_100 when outside_100=0.5 fall=last from=4u to=8u
-meas tran end_250 when outside_250=0.5 fall=last from=11u to=15u
-let recovery_100_us = (end_100 - 4.01u) * 1e6
-let recovery_250_us = (end_250 - 11.01u) * 1e6
+meas tran end_100 when outside_100=0.5 fall=last from=2u to=4.4u
+meas tran end_250 when outside_250=0.5 fall=last from=6u to=8.9u
+let recovery_100_us = (end_100 - 2.01u) * 1e6
+let recovery_250_us = (end_250 - 6.01u) * 1e6
 let recovery_us = recovery_100_us
 if recovery_250_us > recovery_us
   let recovery_us = recovery_250_us

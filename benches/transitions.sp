@@ -51,9 +51,10 @@ vclk14 clk14 0 dc 0 pulse(0 {vddd} {32.4u + 2 - chain} 1n 1n 499n 1u 6)
 
 * A truncation tolerance of 1 (7 by default) and a short maximum step keep ngspice going at
 * the logic edges. Edges that follow a quiet stretch stopped runs with a timestep too small,
-* so chain 2, whose clock is quiet for 0.5 us between edges, steps at most 2 ns.
+* so chain 2, whose clock is quiet for 0.5 us between edges, steps at most 2 ns, and chain 1
+* at most 5 ns, since 10 ns stopped at the reset in inject at tt.
 .options method=gear trtol=1
-.tran 1n {26.7u * (2 - chain) + 38.7u * (chain - 1)} 0 {10n * (2 - chain) + 2n * (chain - 1)}
+.tran 1n {26.7u * (2 - chain) + 38.7u * (chain - 1)} 0 {5n * (2 - chain) + 2n * (chain - 1)}
 
 * Recovery is the time from the new select's rise (from RST_N's fall for the reset in sense)
 * to the last time within the slot that OUT lies more than 10 mV (0.5 mV input-referred) from
