@@ -151,9 +151,8 @@ def circuit_header(title):
 
 
 def channel_lines(title):
-    cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                 "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    return [*circuit_header(title), f".include {cells}", f".include {ROOT}/benches/env.spice",
+    """The channel with the controller held in reset, as it sits through every channel run here."""
+    return [*circuit_header(title), f".include {ROOT}/benches/env_held.spice",
             "vcm rail_stim rail_source dc 0", "vpsd vddd_stim vddd_source dc 0", "vclk clk_drive 0 dc 0",
             "vrst rst_drive 0 dc 0", "vtm1 tm1_drive 0 dc 0", "vtm0 tm0_drive 0 dc 0"]
 
