@@ -33,8 +33,8 @@ load side (sense), its supply side (short) and the foot of an on-chip test resis
 | View | File or target |
 |---|---|
 | schematic | spice/ (one block a file; kisrail_ana and kisrail are the analog and IP tops) |
-| layout | scripts/layout_core.py, `make layout` writes build/gds/kisrail_core.gds; picture scripts/layout_core.png |
-| extracted netlist | written by `signoff run signoff/kisrail_core.toml` into build/signoff/kisrail_core/ (capacitance only, not committed) |
+| layout | layout/kisrail_core.py, layout/kisrail_buf.py and layout/kisrail_dac.py (the core, the buffer and the trim DAC); `make layout` writes build/gds/; pictures in layout/ |
+| extracted netlist | written by `signoff run` on signoff/kisrail_core.toml and signoff/kisrail_blocks.toml into build/signoff/ (capacitance only, not committed) |
 | model | model/kisrail.va (Verilog-A, OpenVAF), fitted at each corner by scripts/model.py (bench `model`) |
 | RTL | rtl/kisrail_ctrl.sv; `make controller` synthesises it to kit cells in build/rtl/ |
 | routed controller | `make flow` runs the stock OpenROAD flow (flow/, scripts/flow.py) into build/flow/ (not committed) |
@@ -129,24 +129,48 @@ not act once VDD is up) gave a recovery of 0.189 us (tt) and 0.283 us (ss_hot) a
 0.200 us (tt) and 0.296 us (ss_hot) at 1 MHz, with the core extracted. The crossings are
 recorded in doc/crossings.rst.
 
-## Drawn core
+## Drawn blocks
+
+Three blocks are drawn, each by one klayout.db script under layout/ that places the kit's
+PCells one at a time and types out every wire. layout/draw.py, which they share, places a
+PCell, a via stack and a straight wire and keeps every drawn wire by net for a clash check.
+Every port is labelled on metal in each block's top cell, and so is every net that a bench
+probes. Each block is simulated as its capacitance-only extraction in every row of the channel.
 
 The core (the OTA, MN, the compensation capacitor, the rppd array of Rin, Rref, Rout and
-Rtest with its dummies, and the pedestal source and sink) is drawn by scripts/layout_core.py
-with the kit's PCells, each wire typed out. It measures 146.2 um by 178.0 um. The seven rows
-of the resistor array are Rout, a dummy row, Rtest, Rin and Rref interleaved A B B A, Rtest,
-a dummy row and Rout, so Rout/Rin sees no first-order gradient, and the five middle rows sit
-over one n-well tied to INP. The input pair is a common-centroid quad with dummy fingers at
-both ends, and the OTA sits in a ring of substrate ties. A, REFIN, G and the OTA's tail carry
-text labels in the top cell, and every row of the channel runs on the capacitance-only
-extraction of this layout.
+Rtest with its dummies, and the pedestal source and sink) measures 148.5 um by 167.4 um. The
+seven rows of the resistor array are Rout, a dummy row, Rtest, Rin and Rref interleaved
+A B B A, Rtest, a dummy row and Rout, so Rout/Rin sees no first-order gradient, and the five
+middle rows sit over one n-well tied to INP. The input pair is a common-centroid quad with
+dummy fingers at both ends, the folding sinks and their reference share one centroid in a
+4 by 3 grid, and the OTA sits in a ring of substrate ties. A, REFIN, G and the OTA's tail
+carry text labels.
 
-![kisrail_core](scripts/layout_core.png)
+![kisrail_core](layout/kisrail_core.png)
 
-The kit's KLayout LVS deck reads device lines only, so scripts/core_cdl.py writes a CDL copy
-of the core's schematic into build/. The deck also extracts every substrate and well tie as a
-device, and the schematic has none, so the ties are listed by hand in spice/kisrail_core.ties.
-That list must follow any change of the ties in the layout script.
+| Input quad | Resistor array |
+|---|---|
+| ![input quad](layout/kisrail_core_quad.png) | ![resistor array](layout/kisrail_core_array.png) |
+
+The buffer measures 241.6 um by 109.6 um. Its divider stands in one row of upright rppd units
+ordered A A A B B A A A (six above FB, two below) with a dummy at each end, the input pair is
+split in halves A B B A with a dummy finger at each end, Rz and the Miller capacitor sit beside
+the first stage, and the output stage and the clamp lie toward OUT. FB is labelled.
+
+![kisrail_buf](layout/kisrail_buf.png)
+
+The trim DAC measures 259.7 um by 152.1 um. Its 31 unit cells and one dummy unit form a
+common-centroid array of four rows (4 4 4 3 3 4 4 4, 4 3 2 0 1 2 3 4, 4 3 2 1 D 2 3 4,
+4 4 4 3 3 4 4 4 by bit), so every bit is symmetric about the centre. The sixteen fingers of
+the PMOS reference are unit tiles in a row below and a row above the array, a ring of dummy
+tiles closes it, and the mid-scale sink alternates finger by finger with its reference.
+
+![kisrail_dac](layout/kisrail_dac.png)
+
+The kit's KLayout LVS deck reads device lines only, so layout/cdl.py writes a CDL copy of each
+drawn block's schematic into build/. The deck also extracts every substrate and well tie as a
+device, and the schematics have none, so each block's ties are listed by hand in
+spice/<block>.ties. That list must follow any change of the ties in the layout script.
 
 ## Pins
 
@@ -172,7 +196,8 @@ too close to an edge to be taken by it. While VDDD is absent,
 and for about 1 us after it returns, the channel is held in sense mode at trim code 16 and
 the controller is held in reset. While VDD rises, MID is held at VREF until the
 OTA's PMOS reference line has been up for about 1.3 us and is then let go over about 1.3 us,
-so OUT never rises above its settled value during start-up.
+so OUT never rises above its settled value during start-up. OUT is clamped near 1.35 V when
+the drop exceeds the range (see Results for the peaks).
 
 ## Running it
 
@@ -184,14 +209,15 @@ make test     # builds everything, runs the unit tests and KLayout LVS, then sig
 ```
 
 `make` builds the controller netlist from rtl/kisrail_ctrl.sv with Yosys (read_slang) into
-IHP SG13G2 standard cells, draws the core and runs the channel bench. `make test` is what CI
+IHP SG13G2 standard cells, draws the core, the buffer and the trim DAC and runs the channel
+bench. `make test` is what CI
 calls through .ci/run.
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws the core with scripts/layout_core.py into build/gds/kisrail_core.gds |
-| `make picture` | draws the core again and rewrites scripts/layout_core.png, the committed picture |
-| `make lvs-klayout` | the kit's own KLayout LVS deck on the drawn core, against a CDL copy of its schematic |
+| `make layout` | draws every block of layout/kisrail_*.py into build/gds/, each with its own TMPDIR |
+| `make picture` | draws every block again and rewrites the committed pictures in layout/, with close views of the core's input quad and resistor array |
+| `make lvs-klayout` | the kit's own KLayout LVS deck on every drawn block, against a CDL copy of its schematic |
 | `make nodeset` | rewrites benches/nodeset.spice, the solver's starting values, after a change that moves the operating point |
 | `make crossings` | each block's shortest bench at the crossings, outside CI (doc/crossings.rst) |
 | `make transitions` | every mode transition at 50 MHz and 1 MHz, at tt and ss_hot, outside CI |
@@ -215,13 +241,14 @@ there if it is missing. Every package that was asked for was served.
 
 | Path | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit per block, kisrail_ana (analog top), kisrail (IP top) and the core's tie list for KLayout LVS |
+| spice/ | one hand-written subcircuit per block, kisrail_ana (analog top), kisrail (IP top) and each drawn block's tie list for KLayout LVS |
 | rtl/kisrail_ctrl.sv | the mode controller |
 | model/kisrail.va | the channel's Verilog-A model |
 | flow/ | the controller's configuration and constraints for the stock OpenROAD flow |
-| scripts/ | controller synthesis, the netlist writer for the kit cells, the trim search, the core's layout, its CDL writer, KLayout LVS, the own layout-rule script, the crossings, the solver's starting values, the model fit, the logic bench, the flow script, the ripple record and the plots |
-| benches/ | ngspice decks, one per bench, sharing the sources of benches/env.spice |
-| signoff/ | the sign-off configurations (channel and drawn core), the locked limits and the pending list |
+| layout/ | one klayout.db script per drawn block, the small drawing module they share, the CDL writer, the KLayout LVS run, the own layout-rule script, the picture script and the committed pictures |
+| scripts/ | controller synthesis, the netlist writer for the kit cells, the trim search, the crossings, the solver's starting values, the model fit, the logic bench, the flow script, the ripple record and the plots |
+| benches/ | ngspice decks, one per bench, sharing the sources of benches/sources.spice and the channel of benches/dut.spice through env.spice (controller as cells) or env_held.spice (controller held in reset) |
+| signoff/ | the sign-off configurations (channel, drawn core, other drawn blocks), the locked limits and the pending list |
 | tests/ | unit tests of the measurement code, their cases, the planted faults, and the configurations of the crossings and the records |
 | doc/ | the datasheet and its curves, the tester procedure, the design review table, the notes on design failures, the crossings, the records and the layout-rule notes |
 
