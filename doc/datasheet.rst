@@ -64,13 +64,13 @@ part of the gain figures below (about +0.3 % between 10 % and 90 %).
 Electrical characteristics
 --------------------------
 
-Every figure comes from ngspice runs of the transistors, with the core simulated as the
-capacitance-only extraction of its layout and the other blocks as schematics with junction
-areas and estimated wire loads. Min and max are over the four corners of the table below,
-both rail ends where the bench takes them, and mismatch where a sample count is given. Typ is
-the tt corner. Unless a row names another run, the figures are those of ``signoff run
-signoff/kisrail.toml`` in ``.ci/run`` on a clean clone of commit aee7673 (2026-12-25, 22:54
-UTC).
+Every figure comes from ngspice runs of the transistors, with the core, the buffer and the
+trim DAC simulated as the capacitance-only extractions of their layouts and the other blocks
+as schematics with junction areas and estimated wire loads. Min and max are over the four
+corners of the table below, both rail ends where the bench takes them, and mismatch where a
+sample count is given. Typ is the tt corner. Unless a row names another run, the figures are
+those of ``signoff run signoff/kisrail.toml`` in ``.ci/run`` on a clean clone of commit
+3c882ee (2026-12-26, 06:20 UTC).
 
 ========  =======  =========  ========  ======  ======  =======
 Corner    Process  VDD (V)    Temp (C)  Rail    VDDD    Passives
@@ -94,134 +94,162 @@ ff_cold   ff       3.6        -20       1.32    1.32    bcs
      - Unit
    * - Gain, 10 % to 90 % of full scale
      - 20 mismatch samples at each corner and rail end (160 runs)
-     - 19.910
-     - 20.020
-     - 20.113
+     - 19.903
+     - 20.044
+     - 20.231
      - 19.6 to 20.4
      - V/V
    * - Channel error over a staircase
      - controller acting, every corner and rail end
-     - 0.132
-     - 0.141
-     - 0.141
+     - 0.215
+     - 0.228
+     - 0.229
      - 2
      - %
    * - Nonlinearity, end-point line
      - 0 to 50 mV in 0.5 mV steps (``make linearity``, doc/records.rst)
-     - 4.8
-     - 5.0
+     - 5.1
+     - 5.1
      - 6.3
      -
      - uV
    * - Input offset before trim
      - 60 samples (20 at each of tt, ss_hot and ff_cold), magnitude
-     - 5.5
+     - 86.4
      -
-     - 1588
+     - 950.0
      - reported
      - uV
    * - Input offset after trim
      - trimmed at 27 C and 3.3 V, then -20 to 110 C, 3.0 to 3.6 V, rail 1.0 to 1.32 V, 60 samples
-     - 20.0
+     - 17.7
      -
-     - 184.8
+     - 189.0
      - 500
      - uV
    * - Rail rejection at DC
      - input-referred, mid and full scale
-     - 117.3
-     - 120.2
-     - 126.0
+     - 116.2
+     - 119.2
+     - 124.6
      - 70
      - dB
    * - Rail rejection at 1 MHz
      - input-referred to the differential gain at 1 MHz
-     - 56.9
-     - 62.6
-     - 66.0
+     - 61.7
+     - 73.9
+     - 89.0
      - 40
      - dB
    * - Supply rejection at DC
      - input-referred, codes 0, 16 and 31
-     - 85.1
+     - 85.5
      - 86.4
      - 86.8
      - 60
      - dB
    * - Supply rejection at 1 MHz
      - input-referred, codes 0, 16 and 31
-     - 42.8
-     - 45.6
-     - 47.3
+     - 42.0
+     - 44.7
+     - 46.4
      - 30
      - dB
    * - Settling to 1 % of full scale
      - 10 % to 90 % step and back, 2 pF
-     - 136
-     - 170
-     - 252
+     - 195
+     - 225
+     - 263
      - 1000
      - ns
    * - Phase margin, OTA loop
      - 0, 25 and 50 mV and both trim edges
-     - 71.1
-     - 73.5
-     - 76.0
+     - 69.7
+     - 72.1
+     - 76.2
      - 55
      - deg
    * - Phase margin, buffer
      - into 2 pF
-     - 66.5
-     - 69.6
-     - 72.3
+     - 61.4
+     - 65.1
+     - 68.2
      - 55
      - deg
    * - Start-up
      - VDD rising to OUT within 1 % of full scale of its final value
-     - 3.07
-     - 3.71
-     - 4.81
+     - 2.82
+     - 3.39
+     - 4.65
      - 10
      - us
    * - Highest OUT during start-up
      - zero and full-scale current, -3.75 and +3.75 mV
-     - 1.301
      - 1.302
-     - 1.302
+     - 1.303
+     - 1.304
      - 1.4
      - V
+   * - Highest OUT, drop stepped to 100 mV
+     - 10 ns edges, from full scale (``overload``)
+     - 1.410
+     - 1.414
+     - 1.418
+     - 1.4 (not met)
+     - V
+   * - Highest OUT, drop at 250 mV
+     - stepped with 10 ns edges, and held through the VDD ramp
+     - 1.458
+     - 1.470
+     - 1.470
+     - 1.4 (not met)
+     - V
+   * - Recovery from overload
+     - OUT within 0.5 mV input-referred of its settled value
+     - 0.370
+     - 0.466
+     - 0.586
+     - 1
+     - us
+   * - Clamp current at OUT = 1.33 V
+     - read at the buffer's clamp return
+     - 0.0000004
+     - 0.0002
+     - 0.0067
+     - 1
+     - uA
    * - Inject step error
      - against 20 x V(INP) - V(T), every corner and rail end
-     - 0.025
-     - 0.104
-     - 0.116
+     - 0.094
+     - 0.178
+     - 0.200
      - 1
      - %
    * - Short error, input-referred
      - against zero current, every corner and rail end
-     - 0.010
-     - 0.020
-     - 0.025
+     - 0.015
+     - 0.023
+     - 0.030
      - 500
      - uV
    * - Node A capacitance at 1 MHz
      - extracted core, MN's gate held for AC
-     - 0.472
-     - 0.481
-     - 0.492
+     - 0.508
+     - 0.518
+     - 0.529
      - 0.8
      - pF
    * - Supply current, VDD plus VDDD
      - tt only, from a transient
      -
-     - 191.8
+     - 236.9
      -
      - 350
      - uA
    * - Input noise, 1 kHz to 1 MHz
-     - tt only, estimated from .noise (stretch goal, not met)
+     - tt only, estimated from .noise (stretch goal)
      -
-     - 21.81
+     - 17.15
      -
      - 20
      - uVrms
@@ -235,20 +263,23 @@ ff_cold   ff       3.6        -20       1.32    1.32    bcs
    * - Recovery after a mode change
      - OUT within 0.5 mV input-referred, 50 MHz clock, 10 mV rail sine (tt only)
      -
-     - 0.182
+     - 0.212
      -
      - 2
      - us
 
-The input noise misses its stretch goal by 1.8 uVrms. The core's OTA gives about 16.6 uVrms,
-the buffer 9.1 uVrms and the resistors of the transfer most of the rest. Even a silent buffer
-would leave 19.8 uVrms, so the goal needs a quieter OTA in the drawn core.
+The highest OUT under overload misses its 1.4 V ceiling after three recorded attempts on the
+clamp (doc/failures.rst). The clamp holds OUT near 1.35 V in a steady overload and stays off
+up to 1.335 V over 8 mismatch samples at tt, but it is set at 4.5 x VREF, and the return
+current lifts VREF through its 100 Ohm source, most of all during the VDD ramp.
 
 Typical curves
 --------------
 
 The curves are drawn by ``scripts/plots.py`` (``make plots``) from runs at tt on the
-transistors with the core extracted. Each plot names its bench at its foot.
+transistors with the core extracted. Each plot names its bench at its foot. They were drawn on
+the design before the OTA revision, the output clamp and the drawn buffer and DAC, and were not
+drawn again; the table above holds the present figures.
 
 .. figure:: plots/transfer.png
 
@@ -272,10 +303,29 @@ transistors with the core extracted. Each plot names its bench at its foot.
    27 C and 3.3 V (the trim bench). Over supply, rail and temperature these samples stay
    within 151.8 uV after trim.
 
-.. figure:: ../scripts/layout_core.png
+.. figure:: ../layout/kisrail_core.png
 
-   The drawn core, 146.2 um by 178.0 um: the resistor array in the middle and the OTA in its
+   The drawn core, 148.5 um by 167.4 um: the resistor array at the left and the OTA in its
    ring of substrate ties.
+
+.. figure:: ../layout/kisrail_core_quad.png
+
+   The core's input pair, a common-centroid quad with dummy fingers at both ends.
+
+.. figure:: ../layout/kisrail_core_array.png
+
+   The core's resistor array: Rout, a dummy row, Rtest, Rin and Rref interleaved A B B A,
+   Rtest, a dummy row and Rout.
+
+.. figure:: ../layout/kisrail_buf.png
+
+   The drawn buffer, 241.6 um by 109.6 um: the divider row and the clamp's string at the left,
+   the transistors in rows at the right.
+
+.. figure:: ../layout/kisrail_dac.png
+
+   The drawn trim DAC, 259.7 um by 152.1 um: the common-centroid unit array with its
+   reference rows and dummy ring above, the mid-scale sink and its reference below.
 
 Trim
 ----
@@ -313,17 +363,35 @@ when SW_inject closes. The injected voltage is 2.5 uA into Rtest (10 kOhm), 23.4
 over the corners (the model bench's fit), and the inject row compares the
 step with 20 times the simulated V(INP) - V(T), not with 25 mV.
 
-After a mode change OUT is back within 0.5 mV input-referred in 0.182 us at tt with a 50 MHz
-clock (transitions bench), and in 0.189 to 0.296 us at tt and ss_hot, 50 MHz and 1 MHz, in
-``make transitions`` run outside CI before the start-up hold was added (the hold does not act
-once VDD is up).
+After a mode change OUT is back within 0.5 mV input-referred in 0.212 us at tt with a 50 MHz
+clock (transitions bench). On the design before the OTA revision, the clamp and the drawn
+buffer and DAC, ``make transitions`` gave 0.189 to 0.296 us at tt and ss_hot, 50 MHz and
+1 MHz; it was not run again.
+
+Output clamp
+------------
+
+The buffer clamps OUT for the ADC input behind it when the drop leaves the range, in every
+mode and at start-up. A reference amplifier holds a node at 4.5 x VREF (1.35 V), a fast pair
+compares OUT with it, and a clamp device at OUT sinks the output stage's source current
+above it. The clamp stays off in range: at OUT = 1.33 V it draws at most 0.007 uA (110 C),
+and over 8 mismatch samples at tt it reaches 1 uA only between 1.338 and 1.351 V (a run
+outside CI). OUT is back within 0.5 mV input-referred of its settled value within 0.59 us
+after an overload ends.
+
+The ceiling of 1.4 V is not met. A step of the drop to 100 mV or 250 mV with 10 ns edges
+overshoots to 1.41 to 1.42 V, and with 250 mV held through the VDD ramp OUT reaches 1.46 to
+1.47 V. The threshold follows VREF, which the returned current lifts by 3.8 mV at full scale,
+7.7 mV in overload and up to 12.7 mV during the start-up hold, multiplied by 4.5. The ADC
+input behind OUT must therefore tolerate 1.5 V.
 
 Power-up and VDDD loss
 ----------------------
 
 - While VDD rises, MID is held at VREF until the OTA's reference line has been up for about
-  1.3 us, and is then released over about 1.3 us. OUT never rises above its settled value
-  (at most 1.302 V at full scale), and the channel is ready within 4.81 us.
+  1.3 us, and is then released over about 1.3 us, which covers the trim DAC's cascode biases
+  while they settle. OUT never rises above its settled value (at most 1.304 V at full scale),
+  and the channel is ready within 4.65 us.
 - While VDDD is absent, a detector at VDD forces sense mode, the test current off and trim
   code 16, and holds the controller in reset. The channel error stays within 0.112 % with
   VDDD absent and after it returns with RST_N high and CLK stopped. The system must apply the
@@ -349,15 +417,15 @@ transistors' gain at the same corner. In the same ``signoff run`` the model's ga
 ========================  ==========  ==========  ==========  ==========
 Fitted at                 tt          ss_cold     ss_hot      ff_cold
 ========================  ==========  ==========  ==========  ==========
-Gain error (%)            0.079       0.105       0.063       0.089
+Gain error (%)            0.078       0.105       0.063       0.089
 Core gain (V/V)           4.995       4.994       4.996       4.995
 Rout (kOhm)               10.04       10.95       11.16       9.03
-OTA open-loop gain (dB)   97.6        99.2        96.2        98.2
-OTA pole (Hz)             543         466         484         622
-Model pole (MHz)          3.40        3.44        2.41        4.52
+OTA open-loop gain (dB)   96.7        99.0        94.4        98.2
+OTA pole (Hz)             971         759         967         993
+Model pole (MHz)          4.02        4.05        2.79        5.20
 Test voltage (mV)         25.8        28.1        28.4        23.4
-Rail rejection, DC (dB)   120.7       125.0       122.5       117.9
-Supply rejection, DC (dB) 100.9       108.9       101.2       94.1
+Rail rejection, DC (dB)   119.3       123.8       120.8       116.8
+Supply rejection, DC (dB) 100.4       108.7       99.6        96.2
 ========================  ==========  ==========  ==========  ==========
 
 The supply rejection that the model takes from the channel at zero current is higher than

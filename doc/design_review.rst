@@ -249,9 +249,9 @@ and the item stands in ``signoff/pending``.
      - Each buffer fault is a slip in ``layout/kisrail_buf.py`` as well as in
        the schematic, built by ``make layout``.
      - The fault runs of ``signoff run``: the divider fault gives 17.54 V/V
-       (row ``gain_typical``), and the Miller fault 42.4 to 52.2 deg (row
-       ``pm_buffer``) and moves the model's fitted buffer pole from 5.7 to
-       19.5 MHz at tt.
+       (row ``gain_typical``), and the Miller fault 40.7 to 50.8 deg (row
+       ``pm_buffer``) and moves the model's fitted buffer pole from 5.75 to
+       19.17 MHz at tt.
    * - DR20
      - ``ota.sp`` summed the DAC units' device currents, which an extracted
        DAC renumbers, so every ``ota`` run would be void.
@@ -278,7 +278,9 @@ and the item stands in ``signoff/pending``.
        its cells, which halves their load and solve time. No row lost a
        corner, sample or rail end.
      - The bench-time table of the README, with the CPU-minutes of the whole
-       ``.ci/run``.
+       ``.ci/run``: 177.5 CPU-minutes on a clean clone, over the target, since
+       the overload bench and slower transients came on top. Listed in
+       ``signoff/pending``.
    * - RV6
      - kisrail_ana joined its blocks with no estimated wire load, although
        schematics are to be simulated with wire loads, and REFSW's
@@ -301,7 +303,8 @@ and the item stands in ``signoff/pending``.
        any more block was extracted.
      - blocks landing on a 2-core machine
      - The cuts of DR22.
-     - The bench-time table of the README.
+     - The bench-time table of the README. Not met: 177.5 CPU-minutes, listed
+       in ``signoff/pending``.
    * - RV13
      - The committed layout picture was white lines on black in one style.
      - the datasheet's main view

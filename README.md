@@ -43,91 +43,99 @@ load side (sense), its supply side (short) and the foot of an on-chip test resis
 
 ## Results
 
-The figures below come from one run of .ci/run on a clean clone of commit aee7673 with an
-empty HOME (2026-12-25, 22:54 UTC), that is `signoff run` on both configurations. The core is
-simulated as the capacitance-only extraction of its drawn layout in every row, and the other
-blocks as schematics with junction areas and estimated wire loads, with the controller as kit
-standard cells. The corners are tt, ss_cold, ss_hot and ff_cold, both rail ends where a row
-asks for them, and 20 mismatch samples for gain and offset. The worst value is given with the
-corner where it fell. The run ended in SIGNOFF PASS for the channel and for the drawn core.
-The stretch row of noise is printed as missed and gates nothing. Every figure that the earlier
-runs of commits 2b88bce and 77e25ac gave is the same in this run, since the circuits have not
-changed.
+The figures below come from one run of .ci/run on a clean clone of commit 3c882ee (2026-12-26, 06:20 UTC) with an empty
+HOME, that is `signoff run` on the three configurations. The core, the buffer and the trim
+DAC are simulated as the capacitance-only extractions of their layouts in every row, and the
+other blocks as schematics with junction areas and estimated wire loads, with the controller
+as kit standard cells where it acts and its outputs held in reset through resistors where it
+does not (see Bench times). The corners are tt, ss_cold, ss_hot and ff_cold, both rail ends
+where a row asks for them, and 20 mismatch samples for gain and offset. The worst value is
+given with the corner where it fell. The run ended in SIGNOFF OPEN for the channel, whose two open rows are the overload peaks in signoff/pending, and SIGNOFF PASS for the drawn core and for the other drawn blocks. The stretch row of noise is met.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| channel error, typical | 2 % | 0.141 % | tt | met |
-| channel error, every corner and rail end | 2 % | 0.141 % | tt, rail 1.0 V | met |
-| gain with mismatch | 19.6 to 20.4 V/V | 19.910 to 20.113 V/V over 160 runs | ff_cold, rail 1.32 V | met |
-| offset after trim, with mismatch | 500 uV | 184.8 uV over 60 samples | ss_hot | met |
-| offset before trim | reported | 1587.6 uV | 60 samples | reported |
-| CMRR at DC | 70 dB | 117.3 dB | ff_cold, rail 1.0 V | met |
-| CMRR at 1 MHz | 40 dB | 56.9 dB | ss_hot, rail 1.32 V | met |
-| PSRR at DC | 60 dB | 85.1 dB | ff_cold, rail 1.0 V | met |
-| PSRR at 1 MHz | 30 dB | 42.8 dB | ss_hot, rail 1.0 V | met |
-| settling to 1%, 10% to 90% step | 1000 ns | 252 ns | ss_hot, rail 1.0 V | met |
-| phase margin, OTA loop | 55 deg | 71.1 deg | ff_cold | met |
-| phase margin, buffer | 55 deg | 66.5 deg | ff_cold | met |
-| start-up | 10 us | 4.81 us | ss_cold | met |
-| node A capacitance at 1 MHz | 0.8 pF | 0.492 pF | ff_cold | met |
-| inject step error | 1 % | 0.115 % | ff_cold, rail 1.32 V | met |
-| short error, input-referred | 500 uV | 0.025 uV | ff_cold, rail 1.0 V | met |
-| supply current | 350 uA | 191.8 uA | tt | met |
-| input noise, 1 kHz to 1 MHz (stretch) | 20 uVrms | 21.81 uVrms | tt | missed |
-| OTA open-loop gain (own row) | 76 dB | 96.2 dB | ss_hot | met |
+| channel error, typical | 2 % | 0.228 % | tt | met |
+| channel error, every corner and rail end | 2 % | 0.229 % | tt, rail 1.0 V | met |
+| gain with mismatch | 19.6 to 20.4 V/V | 19.903 to 20.231 V/V over 160 runs | ff_cold, rail 1.32 V | met |
+| offset after trim, with mismatch | 500 uV | 189.0 uV over 60 samples | ff_cold | met |
+| offset before trim | reported | 950.0 uV | 60 samples | reported |
+| CMRR at DC | 70 dB | 116.2 dB | ff_cold, rail 1.0 V | met |
+| CMRR at 1 MHz | 40 dB | 61.7 dB | ss_hot, rail 1.32 V | met |
+| PSRR at DC | 60 dB | 85.5 dB | ss_hot, rail 1.0 V | met |
+| PSRR at 1 MHz | 30 dB | 42.0 dB | ss_hot, rail 1.0 V | met |
+| settling to 1%, 10% to 90% step | 1000 ns | 263 ns | ss_hot, rail 1.32 V | met |
+| phase margin, OTA loop | 55 deg | 69.7 deg | ff_cold | met |
+| phase margin, buffer | 55 deg | 61.4 deg | ff_cold | met |
+| start-up | 10 us | 4.64 us | ss_cold | met |
+| node A capacitance at 1 MHz | 0.8 pF | 0.529 pF | ff_cold | met |
+| inject step error | 1 % | 0.200 % | ff_cold, rail 1.32 V | met |
+| short error, input-referred | 500 uV | 0.030 uV | ff_cold, rail 1.32 V | met |
+| supply current | 350 uA | 236.9 uA | tt | met |
+| input noise, 1 kHz to 1 MHz (stretch) | 20 uVrms | 17.15 uVrms | tt | met |
+| OTA open-loop gain (own row) | 76 dB | 94.3 dB | ss_hot | met |
 | rail headroom at full scale (own row) | 0.1 V | 0.365 V | ss_hot | met |
-| PSRR at DC against the offset budget (own row) | 75 dB | 85.1 dB | ff_cold, rail 1.0 V | met |
-| phase margin at a trim edge (own row) | 55 deg | 75.2 deg | ff_cold | met |
-| start-up at a trim edge (own row) | 10 us | 4.85 us | ss_cold | met |
-| highest OUT during start-up (own row) | 1.4 V | 1.302 V | ss_hot | met |
+| PSRR at DC against the offset budget (own row) | 75 dB | 85.5 dB | ss_hot, rail 1.0 V | met |
+| phase margin at a trim edge (own row) | 55 deg | 71.3 deg | ff_cold | met |
+| start-up at a trim edge (own row) | 10 us | 4.65 us | ss_cold | met |
+| highest OUT during start-up (own row) | 1.4 V | 1.304 V | ss_hot | met |
+| highest OUT, drop stepped to 100 mV (own row) | 1.4 V | 1.418 V | ss_cold | missed, pending |
+| highest OUT, drop at 250 mV, stepped and through the VDD ramp (own row) | 1.4 V | 1.470 V | tt (the VDD ramp) | missed, pending |
+| recovery from overload (own row) | 1 us | 0.586 us | ss_hot | met |
+| clamp current at OUT = 1.33 V (own row) | 1 uA | 0.0067 uA | ss_hot | met |
 | I(INP) + I(INN) with VDD off (own row) | 1 uA | 122 pA | ff_cold | met |
-| error with VDDD absent and after it returns (own rows) | 2 % | 0.112 % | ss_cold | met |
-| error after VDDD returns, flip-flops preset (own row) | 2 % | 0.116 % | tt (tt, ss_hot) | met |
-| recovery after every mode transition and reset, 50 MHz (own row) | 2 us | 0.182 us | tt | met |
-| short error at a trim edge (own row) | 500 uV | 0.95 uV | tt (tt, ss_hot) | met |
-| inject step error at a trim edge (own row) | 1 % | 0.105 % | tt (tt, ss_hot) | met |
+| error with VDDD absent and after it returns (own rows) | 2 % | 0.155 % | ss_cold | met |
+| error after VDDD returns, flip-flops preset (own row) | 2 % | 0.188 % | tt (tt, ss_hot) | met |
+| recovery after every mode transition and reset, 50 MHz (own row) | 2 us | 0.212 us | tt | met |
+| short error at a trim edge (own row) | 500 uV | 0.955 uV | tt (tt, ss_hot) | met |
+| inject step error at a trim edge (own row) | 1 % | 0.180 % | tt (tt, ss_hot) | met |
 | model gain against the transistors | 1 % | 0.105 % | ss_cold | met |
 | controller bench failures (RTL in Icarus around the fitted model) | 0 | 0 | tt | met |
 | unknown outputs after reset (Icarus) | 0 | 0 | tt | met |
 | setup slack of the routed controller, slow and fast, 5% derate | 0 ns | 14.57 ns | flow (slow corner) | met |
 | hold slack of the routed controller, slow and fast, 5% derate | 0 ns | 0.110 ns | flow (fast corner) | met |
 | violations after detailed routing | 0 | 0 | flow | met |
-| tester: short reading after trim (own row) | 198 uV | 49.6 uV | tt | met |
-| tester: short reading, 2.5 A to 5 A (own row) | 400 uV | 0.005 uV | tt | met |
-| tester: inject step error (own row) | 0.6 % | 0.105 % | tt | met |
-| tester: sense gain error (own row) | 1.5 % | 0.104 % | tt | met |
+| tester: short reading after trim (own row) | 198 uV | 43.5 uV | tt | met |
+| tester: short reading, 2.5 A to 5 A (own row) | 400 uV | 0.055 uV | tt | met |
+| tester: inject step error (own row) | 0.6 % | 0.179 % | tt | met |
+| tester: sense gain error (own row) | 1.5 % | 0.178 % | tt | met |
 | tester: inject step window (own row) | 0.45 to 0.59 V | 0.517 V | tt | met |
 
-The rows inject and short hold each test mode by presetting the controller's registers with
-the clock stopped, and the transitions bench enters every mode through the clock and the
-break. Its row runs at 50 MHz and tt in CI, since each run takes about 8 CPU-minutes. The
-tester bench runs the production procedure of doc/tester_procedure.rst once at tt, clocking
-the controller through each mode change.
+The channel error and the gain rose by about 0.08 % against the run of the earlier design,
+because the buffer's divider now draws 12.9 uA at 1.33 V through the 100 Ohm VREF source, and
+the mismatch draws of the gain and offset samples differ, since the benches that hold the
+controller place fewer devices. The rows inject and short hold each test mode by presetting
+the controller's registers with the clock stopped, and the transitions bench enters every
+mode through the clock and the break. Its row runs at 50 MHz and tt in CI. The tester bench
+runs the production procedure of doc/tester_procedure.rst once at tt, clocking the controller
+through each mode change.
+
+The overload rows are the two that are missed: the clamp holds OUT near 1.35 V in a steady
+overload and stays off in range over mismatch, but its threshold follows VREF, which the
+returned current lifts. Three attempts are recorded in doc/failures.rst and the rows stand in
+signoff/pending.
 
 The model's row compares the gain of model/kisrail.va, fitted at each corner from block runs,
-with the transistors' gain at the same corner (0.063 % to 0.105 %). The controller's rows come
-from the RTL in Icarus, not from a netlist, and the flow's rows from the kit's stock OpenROAD
-flow at its slow and fast Liberty corners. The four planted faults were each caught: the
-buffer's divider one unit short by gain_typical (17.53 V/V), the buffer's Miller capacitor at
-half size by pm_buffer (44.99 deg at ff_cold), a mode change with no break by logic_bench (44
-failures) and the Rout serpentine of the layout started at the wrong end by tester_inject
-(19.84 %), as well as by LVS in the core's configuration.
+with the transistors' gain at the same corner. The controller's rows come from the RTL in
+Icarus, not from a netlist, and the flow's rows from the kit's stock OpenROAD flow at its slow
+and fast Liberty corners. The four planted faults were each caught: the buffer's divider one unit short by gain_typical (17.54 V/V), the buffer's Miller capacitor at half size by pm_buffer (40.7 deg at ff_cold), a mode change with no break by logic_bench (44 failures) and the Rout serpentine of the core's layout started at the wrong end by tester_inject (19.78 %), as well as by LVS in the core's configuration. Both buffer faults are slips in the layout script as well as in the schematic, built by `make layout`. The Miller fault also moves the model's fitted buffer pole from 5.75 to 19.17 MHz at tt (model bench on the patched copy, outside CI).
 
-The drawn core alone (configuration kisrail_core, extracted) has zero DRC errors, 86 devices
-and 11 ports matching in LVS, 1119 fF of wiring, and the own rule script finds no LU.b or
-wide-metal spacing violation. Node A and the DR1 time constants, from the core bench:
+The drawn blocks alone (configurations kisrail_core and kisrail_blocks, extracted) have zero
+DRC errors and match in LVS, and the own rule script finds no LU.b or wide-metal spacing
+violation on any of them. The core has 85 devices and 11 ports matching and 1124 fF of wiring, the buffer 68 devices and 8 ports and 1431 fF, the DAC 188 devices and 15 ports and 1814 fF. The buffer's gain alone is 4.000 V/V at every corner (3.98 to 4.02), and the DAC's 31 steps lie between 124.97 and 125.04 nA, within 0.081 nA of 125 nA (62.5 nA allowed). Node A and the DR1 time constants, from the core bench:
 
 | Corner | C_A (pF) | C_REFIN (pF) | Rin C_A (ns) | (Rref + Rsw) C_REFIN (ns) | Difference (ns) |
 |---|---|---|---|---|---|
-| tt | 0.481 | 0.397 | 0.965 | 0.909 | 0.056 |
-| ss_cold | 0.489 | 0.404 | 1.070 | 1.024 | 0.045 |
-| ss_hot | 0.472 | 0.385 | 1.052 | 1.029 | 0.023 |
-| ff_cold | 0.491 | 0.409 | 0.886 | 0.819 | 0.068 |
+| tt | 0.517 | 0.431 | 1.037 | 0.986 | 0.050 |
+| ss_cold | 0.522 | 0.436 | 1.142 | 1.103 | 0.038 |
+| ss_hot | 0.507 | 0.418 | 1.130 | 1.118 | 0.013 |
+| ff_cold | 0.527 | 0.443 | 0.951 | 0.887 | 0.064 |
 
-Outside CI, `make transitions` (2026-12-25, 19:32 UTC, before the start-up hold, which does
-not act once VDD is up) gave a recovery of 0.189 us (tt) and 0.283 us (ss_hot) at 50 MHz and
-0.200 us (tt) and 0.296 us (ss_hot) at 1 MHz, with the core extracted. The crossings are
-recorded in doc/crossings.rst.
+C_A reads about 0.018 pF high, because the extraction counts the input pair's channel area again as poly over the well (signoff/pending, extraction_gate_area).
+
+The records outside CI that this design changed were run again where named in
+doc/records.rst. `make transitions` (1 MHz and ss_hot) and `make crossings` were last run on
+the design before the OTA revision, the output clamp and the drawn buffer and DAC
+(doc/crossings.rst), and were not run again.
 
 ## Drawn blocks
 
@@ -256,44 +264,58 @@ there if it is missing. Every package that was asked for was served.
 
 Each run's time was read from its run folder in the .ci/run above (the time between its first
 and last file), where every ngspice process runs on one thread, and added up over the runs
-that the rows ask for. The flow runs OpenROAD on 2 threads. The whole .ci/run took 140.5
-CPU-minutes (8325 s user and 107 s system, measured by /usr/bin/time around it) and 29.7
-minutes on 8 cores, of which 22.3 minutes were the channel's rows and 6.5 minutes its four
-planted faults. A second .ci/run on a clean clone of commit ea3690f (23:35 UTC, text changes
-only) gave the same figures and verdicts in 135.1 CPU-minutes and 27.8 minutes. A third, on
-commit 500c5a6 (2026-12-26, 00:15 UTC, after the model's deck head was shared between the
-model, ripple and logic benches and the logic tests began to record their trace at run time),
-again gave the same figures and verdicts, but took 150.6 CPU-minutes (8925 s user and 114 s
-system) and 32.0 minutes. Its benches took 7 % longer each, trim 11 %, for the same work, so
-the machine was slower during that run. That run is over the 150 CPU-minutes allowed, and the
-item stands in signoff/pending. On a machine of 2 cores the same CPU time needs 70 to 75
-minutes, over the 30 minutes that CI aims at.
+that the rows ask for. The flow runs OpenROAD on 2 threads. The whole .ci/run took 177.5
+CPU-minutes (10533 s user and 117 s system, measured by /usr/bin/time around it and printed by
+CI) and 38.2 minutes on 8 cores, of which 26.6 minutes were the channel's rows and 9.3 minutes
+its four planted faults. That is over both the 120 CPU-minutes aimed at and the 150 allowed,
+and the item stands in signoff/pending. On a machine of 2 cores it needs about 90 minutes.
 
-| Bench | One run at tt (s) | Runs | CPU (min) |
+| Bench | One run at tt (s) | Runs | Time (min) |
 |---|---|---|---|
-| trim | 35 (one sample) | 60 | 36.5 |
-| startup | 221 | 4 | 14.9 |
-| dc | 5 | 161 | 12.6 |
-| transitions | 520 | 1 | 8.7 |
-| testmode | 60 | 8 | 8.0 |
-| channel | 51 | 9 | 7.5 |
-| sequence | 91 | 4 | 6.1 |
-| vddd | 80 | 4 | 5.3 |
-| testedge | 111 | 2 | 4.0 |
-| preset | 118 | 2 | 3.8 |
-| loop | 49 | 4 | 3.3 |
-| tester | 195 | 1 | 3.2 |
-| psrr | 23 | 8 | 3.0 |
-| settle | 20 | 8 | 2.7 |
-| idd | 111 | 1 | 1.9 |
-| model | 25 | 4 | 1.7 |
-| cmrr | 12 | 8 | 1.6 |
-| ota | 20 | 4 | 1.4 |
-| buffer | 19 | 4 | 1.3 |
-| flow | 60 (2 threads) | 1 | 1.0 |
-| cin | 5 | 4 | 0.4 |
-| logic | 20 | 1 | 0.3 |
+| trim | 27 (one sample) | 60 | 27.8 |
+| overload | 323 | 4 | 20.6 |
+| testmode | 118 | 8 | 15.4 |
+| transitions | 792 | 1 | 13.2 |
+| startup | 172 | 4 | 11.4 |
+| dc | 3 | 161 | 9.8 |
+| channel | 63 | 9 | 9.0 |
+| sequence | 121 | 4 | 8.2 |
+| testedge | 249 | 2 | 7.8 |
+| vddd | 107 | 4 | 7.3 |
+| preset | 173 | 2 | 5.6 |
+| tester | 283 | 1 | 4.7 |
+| loop | 41 | 4 | 2.7 |
+| settle | 21 | 8 | 2.7 |
+| psrr | 19 | 8 | 2.7 |
+| idd | 156 | 1 | 2.6 |
+| buffer | 35 | 4 | 2.1 |
+| model | 30 | 4 | 2.0 |
+| cmrr | 10 | 8 | 1.3 |
+| flow | 65 (2 threads) | 1 | 1.1 |
+| ota | 16 | 4 | 1.0 |
+| logic | 26 | 1 | 0.4 |
+| cin | 4 | 4 | 0.3 |
 | noise | 5 | 1 | 0.1 |
 
+The cuts made, each with no row losing a corner, sample or rail end:
+
+- Benches in which the controller sits in reset throughout (dc, trim, cmrr, psrr, settle,
+  loop, cin, noise, ota, buffer, startup, overload and the model fit's channel runs) include
+  benches/env_held.spice, which holds the controller's outputs through resistors instead of
+  simulating its cells. A trim sample fell from about 35 s to 18 s at tt, a dc run from 5 s to
+  2 s and a startup run from 285 s to 135 s (runs on an idle machine). Without mismatch the
+  figures agree with the full channel within a few nV, and the mismatch draws differ, since
+  fewer devices are placed.
+- The model fit no longer reads the controller, so the planted logic fault's rebuilt netlist
+  leaves its fits at about 20 s.
+- The overload bench's windows were shortened by a third.
+
+What was added on top: the overload bench (20.6 minutes at four corners), the extraction of
+the buffer and the DAC, a configuration for them, and slower transients in the benches where
+the controller acts (testmode 60 to 118 s a run, testedge 111 to 249 s, sequence 91 to 121 s).
+The wire estimates between blocks account for about 15 % of testmode's run; the rest was not
+traced. The transitions bench steps at most 5 ns now, since 10 ns stopped at the reset in
+inject.
+
 Most operating points start from benches/nodeset.spice (make nodeset), whose trim-latch values
-follow the trim code, so the dc bench takes about 5 s a run and a trim sample about 36 s.
+follow the trim code.
