@@ -11,9 +11,9 @@ bps vdd_stim vdd_source v = -{vdd} * v(ramp_on) * (1 - min(max((time - 0.2u) / 1
 vpsd vddd_stim vddd_source dc 0
 vwave load_wave 0 dc 5 pwl(0 5 0.5u 5 0.51u 10 2u 10 2.01u 5 4.5u 5 4.51u 25 6u 25 6.01u 2.5)
 bload shunt_lo 0 i = v(ramp_on) * 25 + (1 - v(ramp_on)) * v(load_wave)
+* The controller is never clocked here, so it holds its reset state and the held channel stands in.
 vclk clk_drive 0 dc 0
 vrst rst_drive 0 dc 0 pwl(0 0 100n 0 101n {vddd})
-* The controller is never clocked here, so it holds its reset state and the held channel stands in.
 vtm1 tm1_drive 0 dc 0
 vtm0 tm0_drive 0 dc 0
 
