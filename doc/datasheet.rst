@@ -177,14 +177,15 @@ ff_cold   ff       3.6        -20       1.32    1.32    bcs
      - 55
      - deg
    * - Start-up
-     - VDD rising to OUT within 1 % of full scale of its final value
+     - VDD ramped in 1 us, VDDD up; VDD rising to OUT within 1 % of full scale of its final
+       value
      - 2.82
      - 3.39
      - 4.65
      - 10
      - us
    * - Highest OUT during start-up
-     - zero and full-scale current, -3.75 and +3.75 mV
+     - VDD ramped in 1 us, VDDD up; zero and full-scale current, -3.75 and +3.75 mV
      - 1.302
      - 1.303
      - 1.304
@@ -390,8 +391,10 @@ Power-up and VDDD loss
 
 - While VDD rises, MID is held at VREF until the OTA's reference line has been up for about
   1.3 us, and is then released over about 1.3 us, which covers the trim DAC's cascode biases
-  while they settle. OUT never rises above its settled value (at most 1.304 V at full scale),
-  and the channel is ready within 4.65 us.
+  while they settle. With VDDD up and VDD ramped in 1 us, OUT stays at or below its settled
+  value (at most 1.304 V at full scale), and the channel is ready within 4.65 us. When VDD and
+  VDDD rise together, OUT rises above its settled value during start-up, at zero current as
+  well as at full scale, so no reading is valid before the channel is ready.
 - While VDDD is absent, a detector at VDD forces sense mode, the test current off and trim
   code 16, and holds the controller in reset. The channel error stays within 0.112 % with
   VDDD absent and after it returns with RST_N high and CLK stopped. The system must apply the

@@ -375,3 +375,9 @@ and the item stands in ``signoff/pending``.
      - The output clamp of DR23. OUT now peaks at 1.41 to 1.42 V with a 100 mV
        drop and settles near 1.35 V.
      - ``overload`` at every corner.
+   * - RV15
+     - The README and the datasheet said OUT never rises above its settled
+       value during start-up; with VDD and VDDD rising together it does.
+     - wording
+     - Both state the supply ramp that the start-up bench runs.
+     - Reading.

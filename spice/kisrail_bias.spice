@@ -64,7 +64,8 @@ xwaitbp waitingb waiting VDD VDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=
 
 * CLAMP
 * The clamp gate is filled at once and emptied through about 1.3 us, so MID leaves VREF slowly
-* and the loops follow without overshoot. An abrupt release overshot to 1.44 V at ss_cold.
+* and, with VDDD up and VDD ramped in 1 us, the loops follow without overshoot. An abrupt
+* release overshot to 1.44 V at ss_cold.
 xcfill clamp_gate waitingb VDD VDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; fills the gate as soon as the hold starts
 xclampr1 clamp_gate clamp_mid1 VSS rhigh w=0.5u l=92u                                               ; 4 x 272 kOhm, about 1.3 us with the MIM
 xclampr2 clamp_mid1 clamp_mid2 VSS rhigh w=0.5u l=92u                                               ; as xclampr1

@@ -66,7 +66,7 @@ given with the corner where it fell. The run ended in SIGNOFF OPEN for the chann
 | settling to 1%, 10% to 90% step | 1000 ns | 263 ns | ss_hot, rail 1.32 V | met |
 | phase margin, OTA loop | 55 deg | 69.7 deg | ff_cold | met |
 | phase margin, buffer | 55 deg | 61.4 deg | ff_cold | met |
-| start-up | 10 us | 4.64 us | ss_cold | met |
+| start-up (VDD ramped in 1 us, VDDD up) | 10 us | 4.64 us | ss_cold | met |
 | node A capacitance at 1 MHz | 0.8 pF | 0.529 pF | ff_cold | met |
 | inject step error | 1 % | 0.200 % | ff_cold, rail 1.32 V | met |
 | short error, input-referred | 500 uV | 0.030 uV | ff_cold, rail 1.32 V | met |
@@ -76,8 +76,8 @@ given with the corner where it fell. The run ended in SIGNOFF OPEN for the chann
 | rail headroom at full scale (own row) | 0.1 V | 0.365 V | ss_hot | met |
 | PSRR at DC against the offset budget (own row) | 75 dB | 85.5 dB | ss_hot, rail 1.0 V | met |
 | phase margin at a trim edge (own row) | 55 deg | 71.3 deg | ff_cold | met |
-| start-up at a trim edge (own row) | 10 us | 4.65 us | ss_cold | met |
-| highest OUT during start-up (own row) | 1.4 V | 1.304 V | ss_hot | met |
+| start-up at a trim edge, VDD ramped in 1 us, VDDD up (own row) | 10 us | 4.65 us | ss_cold | met |
+| highest OUT during start-up, VDD ramped in 1 us, VDDD up (own row) | 1.4 V | 1.304 V | ss_hot | met |
 | highest OUT, drop stepped to 100 mV (own row) | 1.4 V | 1.418 V | ss_cold | missed, pending |
 | highest OUT, drop at 250 mV, stepped and through the VDD ramp (own row) | 1.4 V | 1.470 V | tt (the VDD ramp) | missed, pending |
 | recovery from overload (own row) | 1 us | 0.586 us | ss_hot | met |
@@ -203,9 +203,11 @@ the new one (and ends inj_en when inject is left). The sixth covers a TM change 
 too close to an edge to be taken by it. While VDDD is absent,
 and for about 1 us after it returns, the channel is held in sense mode at trim code 16 and
 the controller is held in reset. While VDD rises, MID is held at VREF until the
-OTA's PMOS reference line has been up for about 1.3 us and is then let go over about 1.3 us,
-so OUT never rises above its settled value during start-up. OUT is clamped near 1.35 V when
-the drop exceeds the range (see Results for the peaks).
+OTA's PMOS reference line has been up for about 1.3 us and is then let go over about 1.3 us.
+With VDDD up and VDD ramped in 1 us, OUT stays at or below its settled value during start-up.
+When VDD and VDDD rise together, OUT rises above its settled value during start-up, at zero
+current as well as at full scale. OUT is clamped near 1.35 V when the drop exceeds the range
+(see Results for the peaks).
 
 ## Running it
 
