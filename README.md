@@ -270,7 +270,11 @@ that the rows ask for. The flow runs OpenROAD on 2 threads. The whole .ci/run to
 CPU-minutes (10533 s user and 117 s system, measured by /usr/bin/time around it and printed by
 CI) and 38.2 minutes on 8 cores, of which 26.6 minutes were the channel's rows and 9.3 minutes
 its four planted faults. That is over both the 120 CPU-minutes aimed at and the 150 allowed,
-and the item stands in signoff/pending. On a machine of 2 cores it needs about 90 minutes.
+and the item stands in signoff/pending. A later clean-clone .ci/run of commit d051cad, whose
+netlists and benches are those of 3c882ee (only text and a comment differ), took 208.6
+CPU-minutes (12376 s user and 138 s system) and 45.1 minutes on 8 cores, so the whole run
+varies by about 30 CPU-minutes between runs of the same design. On a machine of 2 cores it
+needs about 90 to 105 minutes.
 
 | Bench | One run at tt (s) | Runs | Time (min) |
 |---|---|---|---|
